@@ -1,0 +1,58 @@
+# Column ADC: tables, the sequencer library, runs and tests.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+COSIM := build/cosim/sequencer_cosim.so
+RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+.PHONY: all deps tables sequencer benches typical fine_bank_run ladder_run test clean
+
+all: sequencer benches
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# gm/ID tables of nfet_01v8 and pfet_01v8 at tt
+tables:
+	$(PYTHON) tools/gmid_tables.py --out tables
+
+# Verilator library of the sequencer for ngspice's d_cosim
+sequencer: $(COSIM)
+
+# vlnggen names its library after a .v source only, so the SystemVerilog build comes out as .so and is renamed
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module sequencer_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
+	mv build/cosim/.so $@
+
+# the committed staircase decks must equal what their generator writes now
+benches: deps
+	mkdir -p build/generated
+	$(PYTHON) tools/make_staircase.py --out build/generated
+	for deck in staircase.sp staircase_30msps.sp; do cmp build/generated/$$deck benches/$$deck || exit 1; done
+
+# the main job: the whole converter converting its staircase at the typical corner
+typical: deps sequencer
+	$(SIGNOFF) sim signoff/adc.toml staircase --corner tt
+
+# review runs R1, R2 (fine bank) and R4 (ladder), results in doc/design_review.rst
+fine_bank_run: deps sequencer
+	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner tt
+	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ss
+
+ladder_run: deps
+	for corner in tt ss ff; do $(SIGNOFF) sim signoff/adc.toml ladder --corner $$corner; done
+
+test: deps sequencer benches
+	$(PYTHON) -m pytest -q
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+// Start-up and conversion sequencer of the column ADC.
+// After enable rises we wait for the bias, hold one long auto-zero while the coupling capacitors charge,
+// then convert the code-32 tap until two conversions in a row give 32, and only then sample the column
+// and raise ready. Every conversion is eight clock periods, and its switch phases fall on both clock edges.
+// valid is high for the first clock of each conversion that carries a new column code, and the next
+// hold edge comes three clocks after that code appears.
+
+module sequencer #(
+    parameter int BIAS_CYCLES = 20,
+    parameter int FIRST_AZ_CYCLES = 80,
+    parameter int TEST_LIMIT = 24
+) (
+    input  logic       clk,
+    input  logic       enable,
+    input  logic [5:0] code_in,
+
+    output logic       track,
+    output logic       test_sel,
+    output logic       coarse_strobe,
+    output logic       fine_az,
+    output logic       fine_held,
+    output logic       fine_strobe,
+    output logic       seg_clear,
+    output logic       seg_capture,
+    output logic [5:0] code,
+    output logic       valid,
+    output logic       ready,
+    output logic       fault
+);
+
+    localparam logic [5:0] TEST_CODE = 6'd32;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        BIAS_WAIT,
+        FIRST_AZ,
+        SELF_TEST,
+        CONVERT,
+        FAILED
+    } state_t;
+
+    state_t     state;
+    logic [1:0] enable_sync;
+    logic       run;
+    logic [6:0] wait_count;
+    logic [2:0] slot;
+    logic [4:0] tests;
+    logic       last_was_test_code;
+    logic       fine_gap;
+
+    // enable synchroniser, cleared at once when enable falls
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) enable_sync <= '0;
+        else         enable_sync <= {enable_sync[0], 1'b1};
+    end
+
+    assign run = enable_sync[1];
+
+    wire converting = (state == SELF_TEST) || (state == CONVERT);
+    wire [2:0] next_slot = slot + 3'd1;
+    wire conversion_end = converting && (slot == 3'd7);
+
+    // state, counters and output register
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            state <= IDLE;
+            wait_count <= '0;
+            slot <= '0;
+            tests <= '0;
+            last_was_test_code <= 1'b0;
+            code <= '0;
+            valid <= 1'b0;
+            ready <= 1'b0;
+            fault <= 1'b0;
+            test_sel <= 1'b1;
+        end else begin
+            valid <= 1'b0;
+            case (state)
+                IDLE: begin
+                    state <= BIAS_WAIT;
+                    wait_count <= '0;
+                end
+
+                BIAS_WAIT: begin
+                    wait_count <= wait_count + 7'd1;
+                    if (wait_count == 7'(BIAS_CYCLES - 1)) begin
+                        state <= FIRST_AZ;
+                        wait_count <= '0;
+                    end
+                end
+
+                FIRST_AZ: begin
+                    wait_count <= wait_count + 7'd1;
+                    if (wait_count == 7'(FIRST_AZ_CYCLES - 1)) begin
+                        state <= SELF_TEST;
+                        slot <= '0;
+                    end
+                end
+
+                SELF_TEST, CONVERT: begin
+                    slot <= next_slot;
+                    if (conversion_end) begin
+                        code <= code_in;
+                        if (state == CONVERT) begin
+                            valid <= 1'b1;
+                        end else if (code_in == TEST_CODE && last_was_test_code) begin
+                            state <= CONVERT;
+                            ready <= 1'b1;
+                            test_sel <= 1'b0;
+                        end else if (tests == 5'(TEST_LIMIT - 1)) begin
+                            state <= FAILED;
+                            fault <= 1'b1;
+                        end else begin
+                            tests <= tests + 5'd1;
+                            last_was_test_code <= (code_in == TEST_CODE);
+                        end
+                    end
+                end
+
+                default: begin
+                    state <= FAILED;
+                end
+            endcase
+        end
+    end
+
+    // phases switched on the rising edge: they take the slot that starts at this edge
+    wire [2:0] slot_after = (state == FIRST_AZ && wait_count == 7'(FIRST_AZ_CYCLES - 1)) ? 3'd0 : next_slot;
+    wire converting_after = converting || (state == FIRST_AZ && wait_count == 7'(FIRST_AZ_CYCLES - 1));
+    wire leaving = conversion_end && (state == SELF_TEST) && !(code_in == TEST_CODE && last_was_test_code)
+                   && (tests == 5'(TEST_LIMIT - 1));
+
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            track <= 1'b0;
+            coarse_strobe <= 1'b0;
+            fine_az <= 1'b0;
+            fine_strobe <= 1'b0;
+            seg_clear <= 1'b1;
+        end else if (converting_after && !leaving) begin
+            track <= (slot_after <= 3'd2);
+            coarse_strobe <= (slot_after >= 3'd4);
+            fine_az <= (slot_after <= 3'd5);
+            fine_strobe <= (slot_after == 3'd7);
+            seg_clear <= (slot_after <= 3'd3);
+        end else begin
+            // the long first auto-zero: sampling switch on and every capacitor on its tap
+            track <= (state == FIRST_AZ) || (state == BIAS_WAIT && wait_count == 7'(BIAS_CYCLES - 1));
+            coarse_strobe <= 1'b0;
+            fine_az <= (state == FIRST_AZ) || (state == BIAS_WAIT && wait_count == 7'(BIAS_CYCLES - 1));
+            fine_strobe <= 1'b0;
+            seg_clear <= 1'b1;
+        end
+    end
+
+    // phases switched on the falling edge, in the middle of slot 4 (22.5 ns)
+    always_ff @(negedge clk or negedge run) begin
+        if (!run) begin
+            seg_capture <= 1'b0;
+            fine_gap <= 1'b0;
+        end else begin
+            seg_capture <= converting && (slot == 3'd4);
+            fine_gap <= converting && ((slot == 3'd4) || (slot == 3'd5));
+        end
+    end
+
+    // fine capacitors leave the held output from 22.5 ns until the auto-zero ends at 30 ns
+    assign fine_held = !(fine_az && fine_gap);
+
+endmodule
