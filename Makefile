@@ -30,11 +30,13 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
-# the committed staircase decks must equal what their generator writes now
+# generated netlists and decks: rewrite them and fail if they differ from what is committed
+GENERATORS := make_ladder make_tap_mux make_hold_buffer make_tap_mux_bench make_logic_decode make_buffer_loop \
+	make_held_settling make_staircase make_fine_bank
+
 benches: deps
-	mkdir -p build/generated
-	$(PYTHON) tools/make_staircase.py --out build/generated
-	for deck in staircase.sp staircase_30msps.sp; do cmp build/generated/$$deck benches/$$deck || exit 1; done
+	for generator in $(GENERATORS); do $(PYTHON) tools/$$generator.py || exit 1; done
+	git diff --exit-code --stat -- netlist benches || (echo "generated files differ from their generators"; exit 1)
 
 # the main job: the whole converter converting its staircase at the typical corner
 typical: deps sequencer
