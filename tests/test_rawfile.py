@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -73,3 +76,15 @@ def test_nan_is_refused(tmp_path):
     write(tmp_path / "x.raw", waves)
     with pytest.raises(rawfile.RawFileError, match="NaN"):
         rawfile.read(tmp_path / "x.raw")
+
+
+@pytest.mark.parametrize("name", ["rc_binary.raw", "rc_ascii.raw"])
+def test_reads_what_ngspice_writes(tmp_path, name):
+    deck = Path(__file__).parent / "cases" / "rc_step.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    waves = rawfile.read(tmp_path / name)
+    assert set(waves) == {"time", "v(out)", "v(in)"}
+    at_tau = np.interp(1e-6 + 1e-9, waves["time"], waves["v(out)"])
+    assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert np.interp(3e-6, waves["time"], waves["v(out)"]) == pytest.approx(1 - np.exp(-3), abs=0.01)

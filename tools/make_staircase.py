@@ -54,18 +54,23 @@ Clf fault 0 10f
 * KLU halves the run time of this circuit against the default sparse solver
 .options klu
 .tran 0.1n {stop:.4f}n 0 0.1n
-.save {OUTPUTS} v(enable) i(Vdda)
+.save {OUTPUTS} v(enable) i(Vdda) i(Vrefh) i(Vrefl)
 
 .meas tran t_enable when v(enable)='vdd/2' rise=1
 .meas tran t_ready when v(ready)='vdd/2' rise=1
 .meas tran ready_us param='(t_ready - t_enable) * 1e6'
+* analog power: vdda and the ladder's share of the references
 .meas tran supply_current avg i(Vdda) from={first + schedule.conversion_ns:.4f}n to={stop - 4 * period:.4f}n
-.meas tran analog_power_mw param='-supply_current * vdd * 1e3'
+.meas tran refh_current avg i(Vrefh) from={first + schedule.conversion_ns:.4f}n to={stop - 4 * period:.4f}n
+.meas tran refl_current avg i(Vrefl) from={first + schedule.conversion_ns:.4f}n to={stop - 4 * period:.4f}n
+.meas tran analog_power_mw param='-(supply_current * vdd + refh_current * 0.7 + refl_current * 0.1) * 1e3'
 
-* the .tran above has run by the time this section starts
+* in batch mode the control section runs first, so it runs the analysis itself and quits before a second one
 .control
+run
 set filetype=binary
 write staircase.raw {OUTPUTS}
+quit
 .endc
 .end
 """

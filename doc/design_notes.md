@@ -29,3 +29,29 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Idle current read 100 uA high.** In the operating point the SR latch sits metastable. Current is taken from a transient.
 
 **Junction areas were zero with nf alone.** The kit's wrapper leaves ad, as, pd and ps at zero when only nf is given, so every device now has them written out.
+
+## Track-and-hold and hold buffer
+
+**Open-loop gain short of 60 dB at 0.1 V.** A plain PMOS pair into an NMOS mirror gave about 50 dB at 0.1 V output, because the output NMOS at a Vds near 0.1 V has gm/gds near 10 and the pair has only 0.1 to 0.2 V across it there. The first stage is now a folded cascode whose pair works into 0.2 V folding nodes, and the gain at 0.1 V is 67 to 77 dB (buffer_loop, schematic, three corners).
+
+**No headroom for a long input pair.** In the combined models the pfet's |Vth| rises steeply with L (Vsg of 0.57 V at L = 0.15 um and 0.93 V at L = 0.5 um, 0.1 uA/um, tt), so at ss, -10 C only L of 0.2 um or less fits the 0.98 V above a 0.72 V input. The pair uses L = 0.15 um.
+
+**Hold node kicked by the pair's wells.** A pair sized for 0.8 mV offset with its n-wells on its source put about 1 pF of gate-to-well capacitance on the tail, and a 0.1 to 0.7 V step left the hold node up to 190 mV off. The pair is now smaller (500 um at L = 0.15 um) with its wells on vdda, which departs from the plan. The error 12 ns after the hold edge fell from 0.8 to 1.4 mV to about 0.3 mV.
+
+**Slewing at the hold edge.** A weak-inversion pair fixes the ratio of slew rate to bandwidth, and with a 2 pF Miller capacitor held was still slewing at the hold edge at ss, -10 C (10 mV of static error). 0.7 kOhm of source degeneration and a 1.2 pF capacitor doubled the slew rate, at the cost of twice the offset.
+
+**Mirror offset at ff.** The two mirror drains sat 0.35 V apart at ff, for 3.5 mV of systematic offset. PMOS cascodes with a local bias bring it to -0.2 to -0.8 mV.
+
+**Bias nets kicked by full-scale swings.** The swing during tracking kicked the cascode bias and pbias, which took over 20 ns to recover and let held drift 2 mV after the hold edge. MIM decoupling capacitors on those nets removed the drift.
+
+**Pedestal of -8 mV at 0.1 V.** With a 2 kOhm source and a fast gate edge about three quarters of the switch charge went onto C_H, where a half-size dummy assumes one half. The switch is now W = 6 um with a linear gate ramp of about 4 ns (5 uA), and the dummies turn on 3.3 to 4.1 ns after track falls. The switch therefore opens 1 to 3 ns after track falls, after the coarse capacitors have moved onto held, which is harmless because the column has settled by then.
+
+**No way to break the buffer's loop.** The hold_buffer port list has no inverting input, so hold_buffer wraps hold_buffer_core, whose feedback leaves through its own port for the loop-gain bench.
+
+## Ladder, multiplexer and logic
+
+**Ladder current off by 1%.** The combined models give a res_high_po of W = 5.73 um, L = 0.78 um 116.9 Ohm, against 115.7 Ohm in the older ngspice models. L = 0.785 um gives 117.2 Ohm and 0.160 mA at tt.
+
+**Lines floating in the multiplexer bench.** The pre-charge switches started off, so the lines had no DC path at the operating point. They now start on.
+
+**Fine lines settle to 0.6 to 0.7 mV at ss, not 0.3 mV.** The nine capacitors' common charge flows through the ladder's Thevenin resistance, and the tap itself moves with a time constant of about 1.7 ns, so switch width does not help (NMOS W of 1, 2 and 4 um gave 0.75, 0.70 and 1.33 mV, the widest injecting most). Three resistors a unit (2.5 kOhm, 0.24 mA) gave 0.12 to 0.15 mV in the multiplexer bench, and four (0.32 mA) 0.03 to 0.04 mV. The fine-bank run decides.
