@@ -14,7 +14,10 @@ LSB = 0.6 / 64
 VREFL = 0.1
 ENABLE_NS = 12.0
 CLOCKS_PER_CONVERSION = 8
-SELF_TEST_CONVERSIONS = 2
+# The self-test needs two conversions when the first already reads 32, and one more for each that
+# does not. The staircase starts after four, so that a die that needs a third or fourth still sees
+# every code, while a later ready costs codes.
+SELF_TEST_CONVERSIONS = 4
 # Clock edges fall on whole periods and enable rises just before the third. The sequencer takes enable
 # on that edge and the next, leaves reset one edge later, then waits 20 clocks and auto-zeroes for 80.
 FIRST_TEST_CLOCKS = 2 + 3 + 20 + 80
