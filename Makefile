@@ -48,7 +48,7 @@ fine_bank_run: deps sequencer
 	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ss
 
 ladder_run: deps
-	for corner in tt ss ff; do $(SIGNOFF) sim signoff/adc.toml ladder --corner $$corner; done
+	for corner in tt ss ff; do $(SIGNOFF) sim signoff/adc.toml ladder --corner $$corner --at temp=-10,27,70 || exit 1; done
 
 test: deps sequencer benches
 	$(PYTHON) -m pytest -q

@@ -103,3 +103,67 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
        self-test. The next hold edge comes three clocks after the code updates.
      - The staircase reads every code only where valid is high, so a shifted first pixel fails
        codes_tt. The sequencer's own self-checking bench is not built yet.
+
+Results of the review runs
+--------------------------
+
+Ladder run (R4), ``make ladder_run``, schematic. At tt, ss and ff, each at -10 C, 27 C and 70 C, unit 32
+equals the mean of the other units and C32 lies at the midpoint of T32 and T33 to within the bench's
+0.1 uV resolution, because every unit and both halves of unit 32 are made of the same resistor. The
+ladder current is 0.158 to 0.161 mA at tt, 0.140 to 0.143 mA at ss and 0.183 to 0.186 mA at ff.
+
+Fine-bank run (R1, R2), ``make fine_bank_run``, schematic, with two resistors a ladder unit (0.16 mA).
+Largest tap-side error of the nine fine capacitors at 30 ns, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, rising step
+     - tt, after 0 and 63 alternating
+     - ss, rising step
+     - ss, after 0 and 63 alternating
+   * - 0
+     - 0.095
+     - 0.101
+     - 0.192
+     - 0.181
+   * - 24
+     - 0.158
+     - 0.166
+     - 0.345
+     - 0.322
+   * - 31
+     - 0.152
+     - 0.145
+     - 0.261
+     - 0.281
+   * - 32
+     - 0.174
+     - 0.183
+     - 0.424
+     - 0.395
+   * - 39
+     - 0.176
+     - 0.169
+     - 0.305
+     - 0.329
+   * - 60
+     - 0.156
+     - 0.146
+     - 0.658
+     - 0.588
+   * - 63
+     - 0.240
+     - 0.232
+     - 0.541
+     - 0.584
+
+The tt run meets 0.3 mV and the ss run does not (0.66 mV at code 60). As R2 provides, the ladder current
+was raised for a second ss run, with three resistors a unit (2.5 kOhm, 0.21 mA at ss). It gave 0.658 mV
+at code 60 and at most 0.39 mV below code 56, hardly better, so the ladder's Thevenin resistance is not
+what limits the residue. The largest errors sit at the top of the range, where the NMOS of the
+multiplexer and of the comparator's tap switch are weakest, and the comparator's own bench shows the
+preamplifier's gates relaxing in common mode through its 21 kOhm loads with a time constant near 2.6 ns.
+The ladder went back to two resistors a unit, and the ss miss stands in signoff/pending until the tap
+path is resized with the corners.

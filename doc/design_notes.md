@@ -16,7 +16,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 ## Comparator
 
-**Auto-zero common mode above the plan's 0.65 V.** The pair's Vgs (0.72 to 0.76 V at 28 uA) plus the tail's headroom puts the gates at 0.95 V or more in auto-zero, so the plan's limit of 0.65 V cannot be met with an nfet_01v8 pair. At ss, -10 C both switch types are nearly off from 0.8 to 1.0 V (an NMOS of W = 1 um is 85 kOhm at 0.85 V). The loop now sits at 1.07 V (ss) to 1.34 V (ff), where PMOS feedback switches of W = 2 um conduct well, and an NMOS-input StrongARM follows.
+**Auto-zero common mode above the 0.65 V target.** The pair's Vgs (0.72 to 0.76 V at 28 uA) plus the tail's headroom puts the gates at 0.95 V or more in auto-zero, so the 0.65 V target, set for the switches' sake, cannot be met with an nfet_01v8 pair. At ss, -10 C both switch types are nearly off from 0.8 to 1.0 V (an NMOS of W = 1 um is 85 kOhm at 0.85 V). The loop now sits at 1.07 V (ss) to 1.34 V (ff), where PMOS feedback switches of W = 2 um conduct well, and an NMOS-input StrongARM follows.
 
 **Latch kickback flipped decisions.** The signal plate sits behind the held switch while the reference plate was tied to vss, so the common-mode kick on the gates turned into about 3 mV differential. A cascode on the pair and a second stage outside the loop now keep the kick off the gates.
 
@@ -36,7 +36,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **No headroom for a long input pair.** In the combined models the pfet's |Vth| rises steeply with L (Vsg of 0.57 V at L = 0.15 um and 0.93 V at L = 0.5 um, 0.1 uA/um, tt), so at ss, -10 C only L of 0.2 um or less fits the 0.98 V above a 0.72 V input. The pair uses L = 0.15 um.
 
-**Hold node kicked by the pair's wells.** A pair sized for 0.8 mV offset with its n-wells on its source put about 1 pF of gate-to-well capacitance on the tail, and a 0.1 to 0.7 V step left the hold node up to 190 mV off. The pair is now smaller (500 um at L = 0.15 um) with its wells on vdda, which departs from the plan. The error 12 ns after the hold edge fell from 0.8 to 1.4 mV to about 0.3 mV.
+**Hold node kicked by the pair's wells.** A pair sized for 0.8 mV offset with its n-wells on its source put about 1 pF of gate-to-well capacitance on the tail, and a 0.1 to 0.7 V step left the hold node up to 190 mV off. The pair is now smaller (500 um at L = 0.15 um) with its wells on vdda rather than on its source. The error 12 ns after the hold edge fell from 0.8 to 1.4 mV to about 0.3 mV.
 
 **Slewing at the hold edge.** A weak-inversion pair fixes the ratio of slew rate to bandwidth, and with a 2 pF Miller capacitor held was still slewing at the hold edge at ss, -10 C (10 mV of static error). 0.7 kOhm of source degeneration and a 1.2 pF capacitor doubled the slew rate, at the cost of twice the offset.
 
@@ -55,3 +55,13 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Lines floating in the multiplexer bench.** The pre-charge switches started off, so the lines had no DC path at the operating point. They now start on.
 
 **Fine lines settle to 0.6 to 0.7 mV at ss, not 0.3 mV.** The nine capacitors' common charge flows through the ladder's Thevenin resistance, and the tap itself moves with a time constant of about 1.7 ns, so switch width does not help (NMOS W of 1, 2 and 4 um gave 0.75, 0.70 and 1.33 mV, the widest injecting most). Three resistors a unit (2.5 kOhm, 0.24 mA) gave 0.12 to 0.15 mV in the multiplexer bench, and four (0.32 mA) 0.03 to 0.04 mV. The fine-bank run decides.
+
+## Benches
+
+**Staircase ran its analysis twice.** ngspice in batch mode runs the control section first and the deck's analysis after it, so a control section with `run` gave two transients, the second with the sequencer's state left over from the first. The staircase's control section now runs the analysis, writes its raw file and quits.
+
+**Code 0 lost at ss.** The first short staircase at ss read 32, with valid low, where code 0 was expected. The hold buffer's bias settles about 0.57 us after enable at ss (0.50 us at tt), because one 10 uA diode charges the gates of 112 tail units, so the first self-test conversion at 0.525 us missed 32 and ready came one conversion later (0.633 us against 0.593 us at tt). The converter behaved as it should, but the staircase assumed exactly two self-test conversions. It now starts after four, and a die that needs more still loses codes.
+
+**Fine-bank measures rejected.** ngspice's `meas ... find` takes a single node, so `v(plate,tap)` found nothing. The plate and its tap are now read apart and subtracted.
+
+**Fine-bank residue at ss not set by the ladder.** The fine-bank run at ss left up to 0.66 mV on the taps at 30 ns (code 60), against 0.3 mV, while tt stayed at 0.24 mV. Three resistors a ladder unit (0.21 mA at ss) gave 0.658 mV, so the ladder went back to two. The residue is largest at the top of the range, where the tap path's NMOS switches are weakest, and the preamplifier's gates also relax in common mode through 21 kOhm with about 2.6 ns. This is still open.
