@@ -15,19 +15,24 @@ akebi-column is a 6-bit, 25 MS/s subranging ADC for one column group of the imag
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet) unless it says otherwise. The run named beside each figure made it.
+Every figure below comes from the schematic: transistors with junction areas and estimated wire loads, no layout yet. Each was made by `signoff run signoff/adc.toml`, whose verdict was SIGNOFF OPEN, at the bench and corner named (tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones). Where a row covers several corners, the worst is shown and the others follow in brackets.
 
-| Row | Limit | Result | Run |
+| Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| Codes correct, staircase at 25 MS/s, tt | 0 wrong | not run yet | `signoff run signoff/adc.toml`, bench staircase, tt |
-| Codes correct, every corner | 0 wrong | not run yet | same, ss and ff |
-| Enable to ready | 2 us | not run yet | same |
-| Analog power at 25 MS/s, tt | 9 mW | not run yet | same, tt |
-| Residual offset sigma, ss, 30 samples | 1.5 mV | not run yet | bench comparator_offset |
-| Held settling 12 ns after the hold edge, ss | 1.5 mV | not run yet | bench held_settling |
-| Hold buffer phase margin | 60 deg | not run yet | bench buffer_loop |
-| Auto-zero loop phase margin | 60 deg | not run yet | bench autozero_loop |
-| Model rows, sequencer rows | | not built yet | signoff/pending |
+| Codes correct, 64 code centres at 25 MS/s, tt | 0 wrong | 0 wrong | staircase, tt |
+| Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase |
+| Enable to ready | 2 us | 0.633 us at ss (0.593 at tt and ff) | staircase |
+| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 5.00 mW | staircase, tt |
+| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.44 mV | comparator_offset, ss |
+| Held output error 12 ns after the hold edge | 1.5 mV | 0.25 mV | held_settling, ss |
+| Hold buffer phase margin, 16 and 7 comparators of load | 60 deg | 62.1 deg at ff (66.0 tt, 69.9 ss) | buffer_loop |
+| Preamplifier phase margin in auto-zero | 60 deg | 76.7 deg at ss (86.7 tt, 89.6 ff) | autozero_loop |
+| Segment decoder and encoder, 88 vectors (own row) | 0 wrong | 0 wrong at tt, ss and ff | logic_decode |
+| Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong | staircase_30msps, tt |
+| Stretch: residual offset sigma | 1.0 mV | 0.44 mV | comparator_offset, ss |
+| Model rows (agreement, missing-code yield, SNDR), sequencer bench and flow rows | | not built yet | listed in signoff/pending |
+
+The power at ss is 4.55 mW and at ff 5.46 mW. Open design items that no row catches yet stand in signoff/pending too: the fine-bank run at ss leaves 0.66 mV on the fine taps at 30 ns against a 0.3 mV budget (doc/design_review.rst), and the layout, the model and the planted faults are not built.
 
 ## Ports
 
