@@ -9,8 +9,7 @@ lines = []
 lines.append("* Reference ladder, 64 res_high_po units from vrefl (T0) to vrefh (T64)")
 lines.append("")
 lines.append(".subckt ladder vrefl")
-for first in range(1, 64, 16):
-    lines.append("+ " + " ".join(f"t{k}" for k in range(first, min(first + 16, 64))))
+lines.extend(generated.tap_continuations())
 lines.append("+ vrefh c32 vss")
 lines.append("")
 def tap(k):

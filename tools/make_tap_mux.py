@@ -11,8 +11,7 @@ out = []
 out.append("* Tap multiplexer, nine fine lines on the taps of the selected segment")
 out.append("")
 out.append(".subckt tap_mux vrefl")
-for first in range(1, 64, 16):
-    out.append("+ " + " ".join(f"t{k}" for k in range(first, min(first + 16, 64))))
+out.extend(generated.tap_continuations())
 out.append("+ vrefh")
 out.append("+ " + " ".join(f"seg{s}" for s in range(8)))
 out.append("+ " + " ".join(f"line{j}" for j in range(9)))
