@@ -136,6 +136,7 @@ Xmux vrefl {taps} vrefh {segments} {lines} vdda 0 tap_mux
 Xfine {lines} held f_az f_tap f_held f_strobe {fine} nbias vdda 0 fine_bank
 
 .tran 0.1n {stop:.1f}n 0 0.1n
+.save {" ".join(f"v(xfine.xf{line}.xcore.plate_a)" for line in range(9))} v(vrefl) v(vrefh) {" ".join(f"v(t{tap})" for tap in range(1, 64))}
 {chr(10).join(measures)}
 .end
 """
