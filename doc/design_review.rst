@@ -84,7 +84,9 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - The agreement ramp gets its own bench, offsets are found by bisection (about eight conversions a
        sample), every bench sets its minutes, and the model fault aims at the SNDR row, which runs at ss
        alone.
-     - Wall time of one whole CI run, recorded with each landing. See the results below.
+     - Wall time of one whole CI run, recorded with each landing. The first whole run of ``.ci/run`` on a
+       clean clone took 2,047 s on 8 cores, 2,027 s of it in the staircases and other benches, before the
+       model and the planted faults exist.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

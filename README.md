@@ -15,7 +15,7 @@ akebi-column is a 6-bit, 25 MS/s subranging ADC for one column group of the imag
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated wire loads, no layout yet. Each was made by `signoff run signoff/adc.toml`, whose verdict was SIGNOFF OPEN, at the bench and corner named (tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones). Where a row covers several corners, the worst is shown and the others follow in brackets.
+Every figure below comes from the schematic: transistors with junction areas and estimated wire loads, no layout yet. Each was made by `signoff run signoff/adc.toml` inside one whole `.ci/run` on a clean clone (2,047 s on 8 cores, verdict SIGNOFF OPEN), at the bench and corner named (tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones). Where a row covers several corners, the worst is shown and the others follow in brackets.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
