@@ -21,16 +21,16 @@ Vheld held_source 0 0.4
 Rheld held_source held 300
 
 * auto-zero on the tap, held switch open, latch in reset
-Vaz az_source 0 {vdd}
+Vaz_b az_b_source 0 0
 Vtap_on tap_on_source 0 {vdd}
 Vheld_on held_on_source 0 0
 Vstrobe strobe_source 0 0
-Raz az_source az 200
+Raz_b az_b_source az_b 200
 Rtap_on tap_on_source tap_on 200
 Rheld_on held_on_source held_on 200
 Rstrobe strobe_source strobe 200
 
-Xdut line held az tap_on held_on strobe out fb_a fb_b gate_a gate_b nbias vdda 0 comparator_core
+Xdut line held az_b tap_on held_on strobe out fb_a fb_b gate_a gate_b nbias vdda 0 comparator
 * encoder input
 Xload out vddd 0 0 vddd vddd load_out sky130_fd_sc_hd__nand2_1
 

@@ -23,20 +23,20 @@ Vheld held_source 0 pwl(0 {0.4+held_offset} 40n {0.4+held_offset} 40.2n {0.4+hel
 Rheld held_source held 300
 
 * fine phases of a 40 ns conversion
-Vaz az_source 0 pulse({vdd} 0 30n 100p 100p 9.9n 40n)
+Vaz_b az_b_source 0 pulse(0 {vdd} 30n 100p 100p 9.9n 40n)
 Vtap_on tap_on_source 0 pulse({vdd} 0 30.15n 100p 100p 9.75n 40n)
 Vheld_on held_on_source 0 pulse({vdd} 0 22.5n 100p 100p 7.7n 40n)
 Vstrobe strobe_source 0 pulse(0 {vdd} 35n 100p 100p 4.9n 40n)
 Vsegment segment_source 0 pulse(0 {vdd} 22.8n 100p 100p 17.1n 40n)
 Vsegment_b segment_b_source 0 pulse({vdd} 0 22.8n 100p 100p 17.1n 40n)
-Raz az_source az 200
+Raz_b az_b_source az_b 200
 Rtap_on tap_on_source tap_on 200
 Rheld_on held_on_source held_on 200
 Rstrobe strobe_source strobe 200
 Rsegment segment_source segment 200
 Rsegment_b segment_b_source segment_b 200
 
-Xdut line held az tap_on held_on strobe out nbias vdda 0 comparator
+Xdut line held az_b tap_on held_on strobe out gate_a gate_b gate_a gate_b nbias vdda 0 comparator
 * encoder input and wire estimate
 Xload out vddd 0 0 vddd vddd load_out sky130_fd_sc_hd__nand2_1
 Cout out 0 5f

@@ -1,17 +1,10 @@
 * Reference-sampling comparator
+* The auto-zero feedback leaves the cell through fb_a and fb_b and comes back
+* through gate_a and gate_b, so that the loop-gain testbench can break it. Each
+* instance joins fb_a to gate_a and fb_b to gate_b on its own nets. az_b and
+* strobe come buffered from the phase drivers, one driver for a bank.
 
-.subckt comparator line held az tap_on held_on strobe out nbias vdda vss
-Xcore line held az tap_on held_on strobe out gate_a gate_b gate_a gate_b nbias vdda vss comparator_core
-.ends comparator
-
-* The auto-zero feedback leaves the core through fb_a and fb_b so that the
-* loop-gain testbench can break it. The comparator joins them to the gates.
-.subckt comparator_core line held az tap_on held_on strobe out fb_a fb_b gate_a gate_b nbias vdda vss
-
-* control complements
-Xaz_inv az vss vss vdda vdda az_b sky130_fd_sc_hd__inv_2
-Xstrobe_buf strobe vss vss vdda vdda strobe_b sky130_fd_sc_hd__inv_2
-Xstrobe_inv strobe_b vss vss vdda vdda clock sky130_fd_sc_hd__inv_4
+.subckt comparator line held az_b tap_on held_on strobe out fb_a fb_b gate_a gate_b nbias vdda vss
 
 * input plate switches
 * NMOS alone, since line and held stay below 0.7 V where the PMOS is off.
@@ -78,17 +71,17 @@ Xstage2_tail source2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 
 * NMOS input, since the second stage sits at 1.45 V (ss) to 1.68 V (ff).
 * The input pair sets most of its 5 mV offset sigma (12 mismatch samples of
 * the latch alone, tt, schematic), about 0.13 mV at the comparator input.
-Xsa_tail sa_tail clock vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsa_tail sa_tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsa_in_a sa_x_a stage2_a sa_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsa_in_b sa_x_b stage2_b sa_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsa_n_a sa_out_a sa_out_b sa_x_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsa_n_b sa_out_b sa_out_a sa_x_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsa_p_a sa_out_a sa_out_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsa_p_b sa_out_b sa_out_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-Xsa_reset_a sa_out_a clock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsa_reset_b sa_out_b clock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsa_reset_xa sa_x_a clock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsa_reset_xb sa_x_b clock vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_reset_a sa_out_a strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_reset_b sa_out_b strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_reset_xa sa_x_a strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_reset_xb sa_x_b strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SR latch and output
 * The inverters give both latch outputs the same load whatever the SR state.
@@ -100,4 +93,4 @@ Xsr_q reset q_n vss vss vdda vdda q sky130_fd_sc_hd__nor2_1
 Xsr_q_n set q vss vss vdda vdda q_n sky130_fd_sc_hd__nor2_1
 Xout_inv q_n vss vss vdda vdda out sky130_fd_sc_hd__inv_2
 
-.ends comparator_core
+.ends comparator

@@ -1,6 +1,6 @@
 * Phase drivers: non-overlap and fan-out from the sequencer's slots to the switches
 .subckt phase_driver track test_sel coarse_strobe fine_az fine_held fine_strobe
-+ th_track th_test_sel c_az c_tap c_held c_strobe f_az f_tap f_held f_strobe vdda vss
++ th_track th_test_sel c_az_b c_tap c_held c_strobe f_az_b f_tap f_held f_strobe vdda vss
 
 * track-and-hold
 Xtrack track vss vss vdda vdda th_track sky130_fd_sc_hd__buf_4
@@ -12,8 +12,8 @@ Xcd1b cd1a vss vss vdda vdda cd1 sky130_fd_sc_hd__buf_1
 Xcd2a cd1 vss vss vdda vdda cd2a sky130_fd_sc_hd__buf_1
 Xcd2b cd2a vss vss vdda vdda cd2 sky130_fd_sc_hd__buf_1
 
-* coarse phases: feedback opens at the hold edge, the tap 0.15 ns later, held closes 0.3 ns later
-Xcaz track vss vss vdda vdda c_az sky130_fd_sc_hd__buf_4
+* coarse phases: feedback opens at the hold edge (az_b rises), the tap 0.15 ns later, held closes 0.3 ns later
+Xcaz track vss vss vdda vdda c_az_b sky130_fd_sc_hd__inv_4
 Xctap cd1 vss vss vdda vdda c_tap sky130_fd_sc_hd__buf_4
 Xcheldn track cd2 vss vss vdda vdda c_held_n sky130_fd_sc_hd__nor2_1
 Xcheld c_held_n vss vss vdda vdda c_held sky130_fd_sc_hd__buf_4
@@ -28,18 +28,18 @@ Xfh2a fh1b vss vss vdda vdda fh2a sky130_fd_sc_hd__buf_1
 Xfh2b fh2a vss vss vdda vdda fh2 sky130_fd_sc_hd__buf_1
 
 * fine phases: held opens at once at 22.5 ns, ahead of the multiplexer, and closes 0.3 ns after the feedback opens
-Xfaz fine_az vss vss vdda vdda f_az sky130_fd_sc_hd__buf_4
+Xfaz fine_az vss vss vdda vdda f_az_b sky130_fd_sc_hd__inv_4
 Xftap fd1 vss vss vdda vdda f_tap sky130_fd_sc_hd__buf_4
 Xfheldp fine_held fh2 vss vss vdda vdda f_held_p sky130_fd_sc_hd__and2_1
 Xfheld f_held_p vss vss vdda vdda f_held sky130_fd_sc_hd__buf_4
 Xfstr fine_strobe vss vss vdda vdda f_strobe sky130_fd_sc_hd__buf_4
 
 * wire estimates: each phase runs along the bank, about 200 um of metal 2
-Cw1 c_az vss 20f
+Cw1 c_az_b vss 20f
 Cw2 c_tap vss 20f
 Cw3 c_held vss 20f
 Cw4 c_strobe vss 20f
-Cw5 f_az vss 25f
+Cw5 f_az_b vss 25f
 Cw6 f_tap vss 25f
 Cw7 f_held vss 25f
 Cw8 f_strobe vss 25f

@@ -11,7 +11,7 @@ Xladder vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 Xth vin c32 held th_track th_test_sel pbias enable vdda vss track_hold
 
 * coarse path
-Xcoarse t8 t16 t24 t32 t40 t48 t56 held c_az c_tap c_held c_strobe
+Xcoarse t8 t16 t24 t32 t40 t48 t56 held c_az_b c_tap c_held c_strobe
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 nbias vdda vss coarse_bank
 Xseg therm0 therm1 therm2 therm3 therm4 therm5 therm6 seg_capture seg_clear
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 vddd vss segment_decoder
@@ -19,7 +19,7 @@ Xseg therm0 therm1 therm2 therm3 therm4 therm5 therm6 seg_capture seg_clear
 * fine path
 Xmux vrefl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vrefh seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 line0 line1 line2 line3 line4 line5 line6 line7 line8 vdda vss tap_mux
-Xfine line0 line1 line2 line3 line4 line5 line6 line7 line8 held f_az f_tap f_held f_strobe
+Xfine line0 line1 line2 line3 line4 line5 line6 line7 line8 held f_az_b f_tap f_held f_strobe
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 nbias vdda vss fine_bank
 Xenc seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
 + enc0 enc1 enc2 enc3 enc4 enc5 vddd vss encoder
@@ -58,7 +58,7 @@ Xbfault r_fault vss vss vddd vddd fault sky130_fd_sc_hd__buf_4
 
 * switch phases
 Xphase s_track s_test s_cstrobe s_faz s_fheld s_fstrobe
-+ th_track th_test_sel c_az c_tap c_held c_strobe f_az f_tap f_held f_strobe vdda vss phase_driver
++ th_track th_test_sel c_az_b c_tap c_held c_strobe f_az_b f_tap f_held f_strobe vdda vss phase_driver
 
 * wire estimates: held runs to both banks, the phases and encoder outputs across the block
 Cwheld held vss 40f

@@ -12,11 +12,11 @@ EDGE_NS = 0.1
 
 # (on, off) in ns within a conversion, after the phase drivers' non-overlap
 PHASES = {
-    "c_az": [(0.0, 15.0)],
+    "c_az_b": [(15.0, 40.0)],
     "c_tap": [(0.15, 15.15)],
     "c_held": [(15.3, 39.9)],
     "c_strobe": [(20.0, 40.0)],
-    "f_az": [(0.0, 30.0)],
+    "f_az_b": [(30.0, 40.0)],
     "f_tap": [(0.15, 30.15)],
     "f_held": [(0.0, 22.5), (30.3, 40.0)],
     "f_strobe": [(35.0, 40.0)],
@@ -24,7 +24,7 @@ PHASES = {
     "seg_capture": [(22.5, 27.5)],
 }
 # during the first auto-zero every capacitor sits on its tap with the feedback closed
-FIRST_AZ_LEVEL = {"c_az": 1, "c_tap": 1, "c_held": 0, "c_strobe": 0, "f_az": 1, "f_tap": 1, "f_held": 1,
+FIRST_AZ_LEVEL = {"c_az_b": 0, "c_tap": 1, "c_held": 0, "c_strobe": 0, "f_az_b": 0, "f_tap": 1, "f_held": 1,
                   "f_strobe": 0, "seg_clear": 1, "seg_capture": 0}
 
 
@@ -98,7 +98,7 @@ def deck():
             node = "vrefl" if tap == 0 else "vrefh" if tap == 64 else f"t{tap}"
             names.append(f"err_{kind}_{code}_{line}")
             # find takes one node, so the plate and its tap are read apart
-            measures.append(f".meas tran plate_{kind}_{code}_{line} find v(xfine.xf{line}.xcore.plate_a) at={when:.3f}n")
+            measures.append(f".meas tran plate_{kind}_{code}_{line} find v(xfine.xf{line}.plate_a) at={when:.3f}n")
             measures.append(f".meas tran tap_{kind}_{code}_{line} find v({node}) at={when:.3f}n")
             measures.append(f".meas tran {names[-1]} param='plate_{kind}_{code}_{line} - tap_{kind}_{code}_{line}'")
         worst_of_conversion.append(f"worst_{kind}_{code}")
@@ -130,13 +130,13 @@ Rheld held_source held 200
 {sources}
 
 Xladder vrefl {taps} vrefh c32 0 ladder
-Xcoarse t8 t16 t24 t32 t40 t48 t56 held c_az c_tap c_held c_strobe {therm} nbias vdda 0 coarse_bank
+Xcoarse t8 t16 t24 t32 t40 t48 t56 held c_az_b c_tap c_held c_strobe {therm} nbias vdda 0 coarse_bank
 Xseg {therm} seg_capture seg_clear {segments} vddd 0 segment_decoder
 Xmux vrefl {taps} vrefh {segments} {lines} vdda 0 tap_mux
-Xfine {lines} held f_az f_tap f_held f_strobe {fine} nbias vdda 0 fine_bank
+Xfine {lines} held f_az_b f_tap f_held f_strobe {fine} nbias vdda 0 fine_bank
 
 .tran 0.1n {stop:.1f}n 0 0.1n
-.save {" ".join(f"v(xfine.xf{line}.xcore.plate_a)" for line in range(9))} v(vrefl) v(vrefh) {" ".join(f"v(t{tap})" for tap in range(1, 64))}
+.save {" ".join(f"v(xfine.xf{line}.plate_a)" for line in range(9))} v(vrefl) v(vrefh) {" ".join(f"v(t{tap})" for tap in range(1, 64))}
 {chr(10).join(measures)}
 .end
 """

@@ -53,7 +53,7 @@ Clf fault 0 10f
 
 * KLU halves the run time of this circuit against the default sparse solver
 .options klu
-.tran 0.1n {stop:.4f}n 0 0.1n
+.tran 0.5n {stop:.4f}n 0 0.5n
 .save {OUTPUTS} v(enable) i(Vdda) i(Vrefh) i(Vrefl)
 
 .meas tran t_enable when v(enable)='vdd/2' rise=1
