@@ -8,8 +8,13 @@
 
 * input plate switches
 * NMOS alone, since line and held stay below 0.7 V where the PMOS is off.
-* W=2 gives about 3.7 kOhm at 0.7 V (DC sweep, ss, schematic).
-Xtap plate_a tap_on line vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Xtap and the multiplexer switch in series set the fine auto-zero residue at
+* the top of the range. Xtap at W=6 is 0.69 kOhm at 0.7 V against 2.6 kOhm at
+* W=2 (DC sweep, ss, schematic), and with the multiplexer at W=4 the fine-bank
+* run left 0.21 mV at 30 ns at ss instead of 0.66 mV. The wider path raised
+* the systematic offset at ss from 0.16 to 0.47 mV (comparator_offset), and
+* W=6 in both switches gave 0.91 mV, so neither is wider.
+Xtap plate_a tap_on line vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xheld plate_a held_on held vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coupling capacitors, 99 fF, bottom plate on the driven side
@@ -20,14 +25,10 @@ Xcap_b gate_b plate_b sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * that it looks like plate A on its tap path while the feedback switches open.
 * With plate B tied straight to vss the charge split unevenly and left 0.3 to
 * 1.1 mV of systematic offset at ff (comparator_offset, schematic).
-Xreplica plate_b vdda replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* With W=4 switches the resistor's length moved the systematic offset by
+* 0.06 mV at most (2.5 to 7 um, comparator_offset, tt, ss and ff), so it stays.
+Xreplica plate_b vdda replica vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xreplica_r replica vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-
-* wire estimates
-Cplate_a plate_a vss 3f
-Cplate_b plate_b vss 3f
-Cgate_a gate_a vss 1f
-Cgate_b gate_b vss 1f
 
 * auto-zero feedback switches
 * PMOS alone, since the loop holds the gates at 1.07 V (ss) to 1.34 V (ff),

@@ -11,6 +11,7 @@ Xf6 line6 held az_b tap_on held_on strobe fine6 gate_a6 gate_b6 gate_a6 gate_b6 
 Xf7 line7 held az_b tap_on held_on strobe fine7 gate_a7 gate_b7 gate_a7 gate_b7 nbias vdda vss comparator
 Xf8 line8 held az_b tap_on held_on strobe fine8 gate_a8 gate_b8 gate_a8 gate_b8 nbias vdda vss comparator
 
-* wire estimate: the held line along the bank, about 200 um
-Cwheld held vss 20f
+* end dummies
+Xdummy_left vss comparator_dummy
+Xdummy_right vss comparator_dummy
 .ends

@@ -27,9 +27,16 @@ o.append("* Tap multiplexer settling onto the fine comparator capacitors")
 o.append("")
 o.append(".include ../netlist/ladder.spice")
 o.append(".include ../netlist/tap_mux.spice")
+o.append(".include ../netlist/comparator.spice")
+o.append(".include ../netlist/fine_bank.spice")
+o.append(".include ../netlist/comparator_dummy.spice")
 o.append("")
 o.append("Vdda vdda 0 {vdd}")
 o.append("Vddd vddd 0 {vdd}")
+o.append("")
+o.append("* bias diode fed by the bench current")
+o.append("Ibias vdda nbias 10u")
+o.append("Xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16")
 o.append("Vrefl t0 0 0.1")
 o.append("Vrefh t64 0 0.7")
 o.append("")
@@ -70,30 +77,29 @@ o.append("Rheld held_source held 200")
 o.append("")
 o.append("* Pre-charge on the held level, off before the segment is selected")
 on = ["0 {vdd}"]
-off = ["0 0"]
 for k in range(len(cases)):
     start = k * WINDOW
     if k:
         on += [f"{start + 0.95:g}n 0", f"{start + 1.05:g}n {{vdd}}"]
-        off += [f"{start + 0.95:g}n {{vdd}}", f"{start + 1.05:g}n 0"]
     on += [f"{start + 11.45:g}n {{vdd}}", f"{start + 11.55:g}n 0"]
-    off += [f"{start + 11.45:g}n 0", f"{start + 11.55:g}n {{vdd}}"]
-o.append(f"Vhold hold 0 {wrap(on)}")
-o.append(f"Vhold_b hold_b 0 {wrap(off)}")
+o.append(f"Vheld_on held_on_source 0 {wrap(on)}")
+o.append("Rheld_on held_on_source held_on 200")
 o.append("")
-o.append("* Fine comparator inputs: tap switch, coupling capacitor and held switch")
-for j in range(9):
-    o.append(f"Xtapn{j} line{j} vdda plate{j} 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    o.append(f"Xtapp{j} line{j} 0 plate{j} vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    o.append(f"Xcap{j} plate{j} 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9")
-    o.append(f"Xholdn{j} held hold plate{j} 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    o.append(f"Xholdp{j} held hold_b plate{j} vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+o.append("* Fine bank in auto-zero, tap switches on, latches in reset")
+o.append("Vaz_b az_b_source 0 0")
+o.append("Vtap_on tap_on_source 0 {vdd}")
+o.append("Vstrobe strobe_source 0 0")
+o.append("Raz_b az_b_source az_b 200")
+o.append("Rtap_on tap_on_source tap_on 200")
+o.append("Rstrobe strobe_source strobe 200")
+o.append("Xfine " + " ".join(f"line{j}" for j in range(9)) + " held az_b tap_on held_on strobe")
+o.append("+ " + " ".join(f"fine{j}" for j in range(9)) + " nbias vdda 0 fine_bank")
 o.append("")
 
 segs = " ".join(str(c[1]) for c in cases)
 names = [c[0] for c in cases]
 o.append(".control")
-saves = ["i(vdda)", "v(vdda)"] + [f"v(seg{s})" for s in sorted({c[1] for c in cases})] + [f"v(line{j})" for j in range(9)] + [f"v(plate{j})" for j in range(9)]
+saves = ["i(vdda)", "v(vdda)"] + [f"v(seg{s})" for s in sorted({c[1] for c in cases})] + [f"v(line{j})" for j in range(9)] + [f"v(xfine.xf{j}.plate_a)" for j in range(9)]
 tapset = sorted({8 * c[1] + j for c in cases for j in range(9)})
 saves += [f"v(t{k})" for k in tapset]
 o.append("save " + " ".join(saves[:20]))
@@ -101,6 +107,9 @@ o.append("save " + " ".join(saves[20:]))
 o.append(f"tran 10p {len(cases) * WINDOW}n")
 o.append("")
 o.append("* Worst line and plate of each case against the tap before selection")
+o.append("* short names for the plates, since a vector name can't take a substitution inside it")
+for j in range(9):
+    o.append(f"let plate{j} = v(xfine.xf{j}.plate_a)")
 o.append(f"compose segment values {segs}")
 o.append("let half = v(vdda)[0] / 2")
 o.append("let worst_line = 0")
@@ -120,7 +129,7 @@ o.append("  repeat 9")
 o.append("    let k = 8 * s + j")
 o.append("    meas tran tap find v(t$&k) at=$&before > /dev/null")
 o.append("    meas tran line find v(line$&j) at=$&after > /dev/null")
-o.append("    meas tran plate find v(plate$&j) at=$&after > /dev/null")
+o.append("    meas tran plate find plate$&j at=$&after > /dev/null")
 o.append("    if abs(line - tap) > line_error")
 o.append("      let line_error = abs(line - tap)")
 o.append("    end")
