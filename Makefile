@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-.PHONY: all deps tables sequencer benches typical fine_bank_run ladder_run test clean
+.PHONY: all deps tables sequencer benches typical fine_bank_run ladder_run drawn layout test clean
 
-all: sequencer benches
+all: sequencer benches drawn
 
 deps: build/deps.stamp
 
@@ -31,26 +31,40 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # generated netlists and decks: rewrite them and fail if they differ from what is committed
-GENERATORS := make_ladder make_tap_mux make_hold_buffer make_tap_mux_bench make_logic_decode make_buffer_loop \
-	make_held_settling make_staircase make_fine_bank
+GENERATORS := make_ladder make_tap_mux make_tap_mux_bench make_logic_decode \
+	make_staircase make_fine_bank
 
 benches: deps
 	for generator in $(GENERATORS); do $(PYTHON) tools/$$generator.py || exit 1; done
 	git diff --exit-code --stat -- netlist benches || (echo "generated files differ from their generators"; exit 1)
 
 # the main job: the whole converter converting its staircase at the typical corner
-typical: deps sequencer
+typical: deps sequencer drawn
 	$(SIGNOFF) sim signoff/adc.toml staircase --corner tt
 
 # review runs R1, R2 (fine bank) and R4 (ladder), results in doc/design_review.rst
-fine_bank_run: deps sequencer
+fine_bank_run: deps sequencer drawn
 	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner tt
 	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ss
+	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ff
 
 ladder_run: deps
 	for corner in tt ss ff; do $(SIGNOFF) sim signoff/adc.toml ladder --corner $$corner --at temp=-10,27,70 || exit 1; done
 
-test: deps sequencer benches
+# comparator and fine bank, drawn into build/layout; every bench simulates their extraction
+LAYOUT := build/layout/fine_bank.gds
+
+drawn: $(LAYOUT)
+
+$(LAYOUT): layout/fine_bank.py layout/devices.tcl build/deps.stamp
+	$(PYTHON) layout/fine_bank.py --out build/layout
+
+# drawn, pictured in doc/fine_bank.png, then DRC, LVS and extraction
+layout: drawn
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT) -rd cell=fine_bank -rd png=doc/fine_bank.png
+	$(SIGNOFF) run signoff/fine_bank.toml
+
+test: deps sequencer benches drawn
 	$(PYTHON) -m pytest -q
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done

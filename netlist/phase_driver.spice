@@ -1,5 +1,5 @@
 * Phase drivers: non-overlap and fan-out from the sequencer's slots to the switches
-.subckt phase_driver track test_sel coarse_strobe fine_az fine_held fine_strobe
+.subckt phase_driver track test_sel coarse_az coarse_strobe fine_az fine_held fine_strobe
 + th_track th_test_sel c_az_b c_tap c_held c_strobe f_az_b f_tap f_held f_strobe vdda vss
 
 * track-and-hold
@@ -7,15 +7,15 @@ Xtrack track vss vss vdda vdda th_track sky130_fd_sc_hd__buf_4
 Xtest test_sel vss vss vdda vdda th_test_sel sky130_fd_sc_hd__buf_2
 
 * coarse delay taps, about 0.15 ns a step at tt
-Xcd1a track vss vss vdda vdda cd1a sky130_fd_sc_hd__buf_1
+Xcd1a coarse_az vss vss vdda vdda cd1a sky130_fd_sc_hd__buf_1
 Xcd1b cd1a vss vss vdda vdda cd1 sky130_fd_sc_hd__buf_1
 Xcd2a cd1 vss vss vdda vdda cd2a sky130_fd_sc_hd__buf_1
 Xcd2b cd2a vss vss vdda vdda cd2 sky130_fd_sc_hd__buf_1
 
-* coarse phases: feedback opens at the hold edge (az_b rises), the tap 0.15 ns later, held closes 0.3 ns later
-Xcaz track vss vss vdda vdda c_az_b sky130_fd_sc_hd__inv_4
+* coarse phases: feedback opens as coarse_az falls at 17.5 ns, the tap 0.15 ns later, held closes 0.3 ns later
+Xcaz coarse_az vss vss vdda vdda c_az_b sky130_fd_sc_hd__inv_4
 Xctap cd1 vss vss vdda vdda c_tap sky130_fd_sc_hd__buf_4
-Xcheldn track cd2 vss vss vdda vdda c_held_n sky130_fd_sc_hd__nor2_1
+Xcheldn coarse_az cd2 vss vss vdda vdda c_held_n sky130_fd_sc_hd__nor2_1
 Xcheld c_held_n vss vss vdda vdda c_held sky130_fd_sc_hd__buf_4
 Xcstr coarse_strobe vss vss vdda vdda c_strobe sky130_fd_sc_hd__buf_4
 

@@ -16,6 +16,7 @@ module sequencer #(
 
     output logic       track,
     output logic       test_sel,
+    output logic       coarse_az,
     output logic       coarse_strobe,
     output logic       fine_az,
     output logic       fine_held,
@@ -130,41 +131,66 @@ module sequencer #(
     wire leaving = conversion_end && (state == SELF_TEST) && !(code_in == TEST_CODE && last_was_test_code)
                    && (tests == 5'(TEST_LIMIT - 1));
 
+    // Most phases have one edge on the rising clock and the other on the falling one. Each is the
+    // AND of a register of either edge, so that it cannot glitch between them.
+    logic coarse_early, coarse_window, fine_early, fine_window;
+    logic coarse_late, coarse_fire, fine_late, fine_fire;
+    wire first_az_level = (state == FIRST_AZ) || (state == BIAS_WAIT && wait_count == 7'(BIAS_CYCLES - 1));
+
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
             track <= 1'b0;
-            coarse_strobe <= 1'b0;
-            fine_az <= 1'b0;
-            fine_strobe <= 1'b0;
+            coarse_early <= 1'b0;
+            coarse_window <= 1'b0;
+            fine_early <= 1'b0;
+            fine_window <= 1'b0;
             seg_clear <= 1'b1;
+            seg_capture <= 1'b0;
         end else if (converting_after && !leaving) begin
             track <= (slot_after <= 3'd2);
-            coarse_strobe <= (slot_after >= 3'd4);
-            fine_az <= (slot_after <= 3'd5);
-            fine_strobe <= (slot_after == 3'd7);
+            coarse_early <= (slot_after <= 3'd3);
+            coarse_window <= (slot_after >= 3'd4);
+            fine_early <= (slot_after <= 3'd6);
+            fine_window <= (slot_after == 3'd7);
             seg_clear <= (slot_after <= 3'd3);
+            seg_capture <= (slot_after == 3'd5);
         end else begin
             // the long first auto-zero: sampling switch on and every capacitor on its tap
-            track <= (state == FIRST_AZ) || (state == BIAS_WAIT && wait_count == 7'(BIAS_CYCLES - 1));
-            coarse_strobe <= 1'b0;
-            fine_az <= (state == FIRST_AZ) || (state == BIAS_WAIT && wait_count == 7'(BIAS_CYCLES - 1));
-            fine_strobe <= 1'b0;
+            track <= first_az_level;
+            coarse_early <= first_az_level;
+            coarse_window <= 1'b0;
+            fine_early <= first_az_level;
+            fine_window <= 1'b0;
             seg_clear <= 1'b1;
+            seg_capture <= 1'b0;
         end
     end
 
-    // phases switched on the falling edge, in the middle of slot 4 (22.5 ns)
+    // falling-edge halves, in the middle of slots 3 to 7
     always_ff @(negedge clk or negedge run) begin
         if (!run) begin
-            seg_capture <= 1'b0;
+            coarse_late <= 1'b0;
+            coarse_fire <= 1'b0;
+            fine_late <= 1'b0;
+            fine_fire <= 1'b0;
             fine_gap <= 1'b0;
         end else begin
-            seg_capture <= converting && (slot == 3'd4);
+            coarse_late <= converting && (slot == 3'd3);
+            coarse_fire <= converting && (slot >= 3'd4);
+            fine_late <= converting && (slot == 3'd6);
+            fine_fire <= converting && (slot == 3'd7);
             fine_gap <= converting && ((slot == 3'd4) || (slot == 3'd5));
         end
     end
 
-    // fine capacitors leave the held output from 22.5 ns until the auto-zero ends at 30 ns
+    // coarse capacitors on their taps until 17.5 ns, while the held step settles; latch from 22.5 ns
+    assign coarse_az = coarse_early && !coarse_late;
+    assign coarse_strobe = coarse_window && coarse_fire;
+
+    // fine capacitors off held from 22.5 ns, before the segment taken at 25 ns connects them to their
+    // taps, until their auto-zero ends at 32.5 ns; fine latch from 37.5 ns
+    assign fine_az = fine_early && !fine_late;
     assign fine_held = !(fine_az && fine_gap);
+    assign fine_strobe = fine_window && fine_fire;
 
 endmodule

@@ -2,7 +2,7 @@
 
 module sequencer_cosim (
     input  logic [7:0]  din,
-    output logic [16:0] dout
+    output logic [17:0] dout
 );
 
     sequencer core (
@@ -20,7 +20,8 @@ module sequencer_cosim (
         .code         (dout[13:8]),
         .valid        (dout[14]),
         .ready        (dout[15]),
-        .fault        (dout[16])
+        .fault        (dout[16]),
+        .coarse_az    (dout[17])
     );
 
 

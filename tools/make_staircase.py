@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from adc_measure.staircase import ENABLE_NS, Schedule, rising  # noqa: E402
 
-BLOCKS = ["subranging_adc", "coarse_bank", "fine_bank", "track_hold", "hold_buffer", "comparator", "bias",
+BLOCKS = ["subranging_adc", "coarse_bank", "fine_bank", "comparator_dummy", "track_hold", "hold_buffer", "comparator", "bias",
           "ladder", "tap_mux", "segment_decoder", "encoder", "phase_driver"]
 OUTPUTS = "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(ready) v(vdda)"
 

@@ -44,9 +44,19 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Bias nets kicked by full-scale swings.** The swing during tracking kicked the cascode bias and pbias, which took over 20 ns to recover and let held drift 2 mV after the hold edge. MIM decoupling capacitors on those nets removed the drift.
 
-**Pedestal of -8 mV at 0.1 V.** With a 2 kOhm source and a fast gate edge about three quarters of the switch charge went onto C_H, where a half-size dummy assumes one half. The switch is now W = 6 um with a linear gate ramp of about 4 ns (5 uA), and the dummies turn on 3.3 to 4.1 ns after track falls. The switch therefore opens 1 to 3 ns after track falls, after the coarse capacitors have moved onto held, which is harmless because the column has settled by then.
+**Sampling instant moved with the input.** The gate ramp below made the column switch open 1 to 3 ns after track fell, later at lower inputs, and an 11.914 MHz sine through the column left 8.5 mV rms after a sine fit at ss (SINAD 27.7 dB, track_hold_sine, schematic). The buffer's offset (2.6 mV sigma, track_hold_static at ss, 30 samples) was not cancelled, and the column and test paths differed by 0.6 to 1.5 mV. The track-and-hold is now a flip-around stage sampled at the amplifier's summing node (doc/front_end.md): 0.16 mV rms residual at ss, 0.04 mV sigma, and the two paths within 0.02 mV.
 
-**No way to break the buffer's loop.** The hold_buffer port list has no inverting input, so hold_buffer wraps hold_buffer_core, whose feedback leaves through its own port for the loop-gain bench.
+**Pedestal of -8 mV at 0.1 V.** (first track-and-hold) With a 2 kOhm source and a fast gate edge about three quarters of the switch charge went onto C_H, where a half-size dummy assumes one half. The switch is now W = 6 um with a linear gate ramp of about 4 ns (5 uA), and the dummies turn on 3.3 to 4.1 ns after track falls. The switch therefore opens 1 to 3 ns after track falls, after the coarse capacitors have moved onto held, which is harmless because the column has settled by then.
+
+**No way to break the buffer's loop.** The first hold_buffer had no inverting input, so it wrapped a core whose feedback left through a port of its own, and the loop bench instantiated that core. Now hold_buffer is an amplifier with both inputs, and track_hold brings out the summing node (sum) and the amplifier's inverting input (fb), which every instance joins.
+
+**Open-loop window at the hold edge.** With S_out closed from a delay tap three stages after S_in, the amplifier ran with no feedback for 1.6 ns at ss, -10 C, and held wandered 0.16 V the wrong way before the step. Timed from the tap alone, S_out also closed while S_in was still on at tt, so held drove the column through both switches. S_out now closes once both input switch gates are low.
+
+**Reference drifted after the operating point.** The static bench started from an operating point in hold, where the amplifier sat at a rail, and the first track phase kicked the reference by 1.4 mV through the pair's gate capacitance, which then relaxed with 48 ns. The benches now start in the track state, as the converter does after its first auto-zero. A reference capacitor of 3.3 pF instead of 2 pF halved the kick left between sampling and decision (0.025 mV at ff, held_settling).
+
+**Track loop at 57 deg at ff.** With the Miller capacitor at 0.53 pF the hold loops had 62 to 81 deg, but the track loop, whose feedback runs through S_fb and the hold capacitor towards the 2 kOhm column, had 56.9 deg at ff and 60.9 deg at tt (buffer_loop, schematic). A wider S_fb (3 and 4 um) gave 58.5 and 59.3 deg, and a larger zero resistor cost phase at ss. 0.66 pF (18 x 18 um) gives 65.9 deg at ff, 70.5 deg at tt and 76.0 deg at ss.
+
+**Coarse decision 24 mV off held at 20 ns.** Moved to held at 17.8 ns, the seven coarse capacitors kick held by 40 to 63 mV, and with the coarse strobe at 20 ns held was still 10 to 24 mV off after a full-scale step (held_settling, tt and ss), past the one-LSB reach of the overrange. The coarse strobe now comes at 22.5 ns, the segment register at 25 ns and the fine auto-zero on its taps from 25.3 to 32.5 ns: held is within 2.2 mV at the coarse strobe at ss. Leaving held at 25 ns put the fine held switches' kick at 25 ns, 1.24 mV left at 27 ns, so the fine capacitors still leave held at 22.5 ns and float on their pre-charge until the multiplexer connects them (0.60 mV at 27 ns, ss).
 
 ## Ladder, multiplexer and logic
 
@@ -54,7 +64,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Lines floating in the multiplexer bench.** The pre-charge switches started off, so the lines had no DC path at the operating point. They now start on.
 
-**Fine lines settle to 0.6 to 0.7 mV at ss, not 0.3 mV.** The nine capacitors' common charge flows through the ladder's Thevenin resistance, and the tap itself moves with a time constant of about 1.7 ns, so switch width does not help (NMOS W of 1, 2 and 4 um gave 0.75, 0.70 and 1.33 mV, the widest injecting most). Three resistors a unit (2.5 kOhm, 0.24 mA) gave 0.12 to 0.15 mV in the multiplexer bench, and four (0.32 mA) 0.03 to 0.04 mV. The fine-bank run decides.
+**Fine lines settle to 0.6 to 0.7 mV at ss, not 0.3 mV.** The first multiplexer bench loaded each line with a stand-in for the comparator input (a switch and a capacitor to ground, no preamplifier), and in it wider switches settled worse (NMOS W of 1, 2 and 4 um gave 0.75, 0.70 and 1.33 mV). The real fine bank contradicts that, see the fine-bank residue below, and the bench now instantiates fine_bank.
 
 ## Benches
 
@@ -64,4 +74,24 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Fine-bank measures rejected.** ngspice's `meas ... find` takes a single node, so `v(plate,tap)` found nothing. The plate and its tap are now read apart and subtracted.
 
-**Fine-bank residue at ss not set by the ladder.** The fine-bank run at ss left up to 0.66 mV on the taps at 30 ns (code 60), against 0.3 mV, while tt stayed at 0.24 mV. Three resistors a ladder unit (0.21 mA at ss) gave 0.658 mV, so the ladder went back to two. The residue is largest at the top of the range, where the tap path's NMOS switches are weakest, and the preamplifier's gates also relax in common mode through 21 kOhm with about 2.6 ns. This is still open.
+**Fine-bank residue at ss not set by the ladder.** The fine-bank run at ss left up to 0.66 mV on the taps at the end of the auto-zero (code 60), against 0.3 mV, while tt stayed at 0.24 mV. Three resistors a ladder unit (0.21 mA at ss) gave 0.658 mV, so the ladder went back to two. The residue scales with the series resistance of the tap path, the multiplexer NMOS and the comparator's tap switch, each 2.6 kOhm at 0.7 V at ss (W = 2 um), against the preamplifier gates' slow common-mode relaxation. Attempts at ss (fine-bank run, schematic): loads of 15 kOhm instead of 21 kOhm gave 0.55 mV, so the loads went back; multiplexer 4 um with tap switch 2 um 0.44 mV; 2 and 4 um 0.45 mV; 4 and 4 um 0.26 mV, with 0.41 mV of systematic offset; 6 and 6 um 0.17 mV but 0.91 mV of offset, rejected. The multiplexer NMOS is now 4 um and the tap switch and its replica 6 um: 0.21 mV at ss, 0.10 mV at tt and 0.05 mV at ff, with 0.47 mV of systematic offset at ss and the same resolve time.
+
+**Multiplexer 0.07 ns later at ss.** The 4 um switches double the gate load of the segment drivers. The offset bench's segment edge was retimed to match; the drivers keep their size.
+
+## Layout
+
+**Devices missing from the first drawing.** Magic was given the device list by a relative path while it ran in another folder, so it drew nothing. layout/fine_bank.py passes absolute paths.
+
+**Metal 1 below minimum area at every gate contact.** The kit generator's gate contacts (0.29 x 0.23 um) are under metal 1's 0.083 um2. Every gate contact gets a 0.32 x 0.26 um pad.
+
+**Via pads too close to the MIM plates.** KLayout's capm.2b_a and Magic's capm.11 flagged metal 3 pads within 1.2 and 1.34 um of the coupling capacitors' bottom plates. The capacitors moved up, the gate via islands sit 1.5 um above the plates, and the wide tap and replica switches bring their gates down on metal 2 before going up.
+
+**Notches in metal 2 and metal 3.** Straps of 0.26 um between 0.32 um via pads, and 0.4 um columns between 0.5 um pads, left notches under the spacing rules (m2.2, m3.2). Straps are drawn as wide as the pads they join.
+
+**held shorted to vss, stage 2 open, gate_a shorted to source.** LVS found a guard-ring via stack running up to metal 4 on the held rail, missing riser segments on the second stage, and a gate_a strap on metal 3 crossing the pair's source column on the axis. The stacks now come down on metal 3, the risers are complete, and gate_a crosses on a metal 4 bridge.
+
+**Implant spacing.** psdm.1 (0.38 um) failed between the tap and held switches, between the guard rings of the second stage, its loads and the tail, and between the held switch and the replica resistor. The devices and rings were moved apart.
+
+**Systematic offset of 2.4 mV after extraction.** The first drawing gave the comparator 2.41 mV of offset on its extracted netlist against 0.09 mV on the schematic (comparator_offset, tt). gate_b ran under the az_b rail and took 0.12 fF more from it than gate_a, about 2 mV, and the second stage's A B B A layout gave its two drains 1.16 um2 of unequal junction, about 1.25 mV. Both gates now leave the pair downwards with a vss rail between them and az_b, and the second stage, its loads and the latch are drawn as mirrored halves about the cell's axis. The extracted comparator still reads about 0.5 mV above the schematic at every corner, from the balanced wiring capacitance on the drains and the second stage, which slows their settling before the strobe.
+
+**Kit cells without rails.** The kit's GDS of inv_1, inv_2 and nor2_1 has no drawn metal 1 rails, only contacts and pin shapes, so the script draws the rails over them.
