@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# ngspice runs at once in make test. Runs side by side share the machine's memory bandwidth and cost up to
+# twice the CPU time (doc/design_review.rst, R7); two at a time keeps CI's CPU time near a 2-core machine's.
+JOBS ?= 2
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-.PHONY: all deps tables sequencer benches typical fine_bank_run ladder_run drawn layout test clean
+.PHONY: all deps tables sequencer benches typical fine_bank_run crossings ladder_run drawn layout test clean
 
 all: sequencer benches drawn
 
@@ -48,6 +51,21 @@ fine_bank_run: deps sequencer drawn
 	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ss
 	$(SIGNOFF) sim signoff/adc.toml fine_bank --corner ff
 
+# crossings of the specification's ranges (benches/crossings.toml), results in doc/design_review.rst;
+# each corner is a target of its own, so that make -j runs them side by side, one ngspice thread each
+CROSSINGS := ss_hot ff_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := track_hold_static track_hold_sine held_settling buffer_loop autozero_loop comparator_offset \
+	ladder logic_decode fine_bank
+STAIRCASE_CROSSINGS := ss_hot ff_low_supply
+
+crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-staircase-,$(STAIRCASE_CROSSINGS))
+
+crossing-staircase-%: deps sequencer drawn
+	$(SIGNOFF) sim benches/crossings.toml staircase --corner $* --out build/crossings/staircase_$* -j 1
+
+crossing-%: deps sequencer drawn
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* -j 1
+
 ladder_run: deps
 	for corner in tt ss ff; do $(SIGNOFF) sim signoff/adc.toml ladder --corner $$corner --at temp=-10,27,70 || exit 1; done
 
@@ -67,7 +85,7 @@ layout: drawn
 test: deps sequencer benches drawn
 	$(PYTHON) -m pytest -q
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

@@ -19,8 +19,8 @@ CLOCKS_PER_CONVERSION = 8
 # every code, while a later ready costs codes.
 SELF_TEST_CONVERSIONS = 4
 # Clock edges fall on whole periods and enable rises just before the third. The sequencer takes enable
-# on that edge and the next, leaves reset one edge later, then waits 20 clocks and auto-zeroes for 80.
-FIRST_TEST_CLOCKS = 2 + 3 + 20 + 80
+# on that edge and the next, leaves reset one edge later, then waits 60 clocks and auto-zeroes for 80.
+FIRST_TEST_CLOCKS = 2 + 3 + 60 + 80
 CODE_BITS = 6
 
 

@@ -5,6 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan and worked concrete cases through it by hand. Each accepted finding is listed below with the fix that
 the plan now carries and the run that covers it. The last column says whether that run has been made and
 what it gave. A second set of cases (S1, S2) was found later by reading the plan and the specification.
+The first landing was then read and run in extra transistor cases (R8 to R14), and the flip-around front end
+that answers R8 to R10 had a review of its own (F1 to F7) before it was built. Figures name their bench and
+say schematic or extracted. Extracted means that the comparator and the fine bank are their
+capacitance-only extraction from layout/fine_bank.py and everything else is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +30,9 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
        at the start of each conversion, and the multiplexer is off while it is cleared. The fine lines
        pre-charge on the held output with their capacitors, and the fine held switch opens before the
        multiplexer closes.
-     - Fine-bank run (``make fine_bank_run``): tap-side error of each fine capacitor at 30 ns for codes
-       0, 24, 31, 32, 39, 60 and 63, after a rising step and after alternating codes 0 and 63, at ss and
-       tt. Not run yet. The staircase rows cover it at the converter level.
+     - Fine-bank run (``make fine_bank_run``): tap-side error of each fine capacitor as its auto-zero
+       ends, for codes 0, 24, 31, 32, 39, 60 and 63, after a rising step and after alternating codes 0 and
+       63, at tt, ss and ff. See the results below. The staircase rows cover it at the converter level.
    * - R2
      - The fine auto-zero time constant left out the ladder. The nine capacitors sit on adjacent taps, so
        their common charge flows through the ladder's Thevenin resistance (0.94 kOhm at mid-scale,
@@ -38,8 +42,9 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - The hold edge moves to 15 ns and C_H to about 0.5 pF, so the fine auto-zero runs from 22.8 to
        30 ns and leaves about 0.27 mV. If the fine-bank run shows more than 0.3 mV, the ladder current
        rises towards 0.6 mA, which stays inside the power limit.
-     - Fine-bank run at ss and tt, at most 0.3 mV. Not run yet. Transitions T31 and T32 in the model's
-       agreement bench, which is not built yet.
+     - Fine-bank run at tt, ss and ff, at most 0.3 mV: met on the extracted fine bank after the tap path
+       was widened, 0.275 mV at ss, 0.105 mV at tt and 0.054 mV at ff (results below). Transitions T31 and T32 in the model's agreement
+       bench, which is not built yet.
    * - R3
      - The self-test needs the code-32 centre to land in code 32. The hold buffer's offset is not
        auto-zeroed, so with 1.5 mV comparator sigma and up to 3.7 mV of static error, 3% to 25% of
@@ -49,7 +54,8 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
        systematic at T32 and T33. The model runs the self-test on every die and counts a die that faults
        as a failed die.
      - Model at ss: fraction of 1,000 dies that fault, and the missing-code yield. The model is not built
-       yet. The comparator's offset bench runs in CI (offset_sigma).
+       yet. The comparator's offset bench runs in CI (offset_sigma), and the track-and-hold's error at
+       the code-32 centre has rows of its own (R9).
    * - R4
      - Unit 32 split into two halves of two resistors each came out at 72.8 Ohm or more instead of
        58.6 Ohm, because the kit lumps 345.8 Ohm um / (W + 0.156 um) of head resistance into each
@@ -66,7 +72,10 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - serious (held settling and codes in the crossing run)
      - Speed is sized at ss, 1.7 V, 70 C and headroom at ss, 1.7 V, -10 C. The crossings are run before the
        corners count as closed, and a case that fails there is kept as a row or listed.
-     - held_settling and the staircase at ss, 1.7 V, 70 C and at ff, 1.7 V, as make targets. Not run yet.
+     - ``make crossings`` (benches/crossings.toml): every block bench at the four crossings and, at the
+       two speed crossings, the staircase. Run; results below. Every block row is met there except
+       buffer_stability at ss_passives_low (56.0 deg, track loop) and held_coarse at ss_hot and
+       ff_passives_high (4.57 and 4.63 mV), both listed in signoff/pending. Staircases: 0 code errors at ss_hot and ff_low_supply, ready 0.793 us, 4.45 and 4.59 mW.
    * - R6
      - The SNDR budget used the average die, but the row takes the lowest of 100. The fine offsets repeat
        in every segment, so the 99th-percentile die's offset pattern is 2.33 mV rms at 1.5 mV sigma, which
@@ -87,6 +96,14 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - Wall time of one whole CI run, recorded with each landing. The first whole run of ``.ci/run`` on a
        clean clone took 2,047 s on 8 cores, 2,027 s of it in the staircases and other benches, before the
        model and the planted faults exist.
+       For this landing, one ``signoff run signoff/adc.toml -j 6`` (with two crossing staircases beside
+       it) took 53 min wall and 241 CPU-minutes: the four staircases 2,950 to 3,180 s each (204 min in
+       all, the extracted comparator having twice the schematic's devices once its fingers are split),
+       buffer_loop 24 min, logic_decode 14 min, comparator_offset 12 min and the rest 18 min. Runs side by
+       side share the memory bandwidth: a schematic staircase took 824 s of CPU alone and 1,858 s among six
+       other runs (with a front end that costs about 7% more in a short run). make test therefore runs two
+       at a time, and logic_decode's step limit went from 10 ps to 0.05 ns (the same codes, a fifth of the
+       CPU time).
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
@@ -95,7 +112,8 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - serious (SNDR row reads high)
      - The model gets an error term fitted from a transistor track-and-hold run at ss with the 11.9 MHz
        sine (held error against input value, slope and previous sample), applied to each sample.
-     - Not built yet: the model and its track-and-hold sine run stand in signoff/pending.
+     - The sine run is built (track_hold_sine, row th_residual, which prints every held error); the model's
+       term is not built yet (model_tracking_distortion in signoff/pending).
    * - S2
      - valid was not defined. When the second self-test result is registered, ready rises while code still
        holds the test tap's 32, so a user who stores every code after ready takes that 32 as the first
@@ -106,6 +124,140 @@ what it gave. A second set of cases (S1, S2) was found later by reading the plan
      - The staircase reads every code only where valid is high, so a shifted first pixel fails
        codes_tt. The sequencer's own self-checking bench is not built yet.
 
+   * - R8
+     - The column switch's gate fell on a current ramp, so the switch opened 1 to 3 ns after track fell,
+       later at lower inputs. An 11.914 MHz sine of 0.295 V through the 2 kOhm column left a second
+       harmonic of 12 mV at ss, and the whole converter gave 27.5 dB of SNDR from its codes.
+     - serious (SNDR row)
+     - Flip-around track-and-hold (doc/front_end.md): the sampling instant is the opening of one NMOS at
+       the summing node, whose both ends sit at the reference, and the input switches open after it.
+     - track_hold_sine, own row th_residual (at most 1.0 mV rms after a sine fit), every corner. First
+       design 8.54 mV at ss (SINAD 27.7 dB). Now 0.150 mV at ss, 0.053 mV at tt, 0.049 mV at ff
+       (schematic). The bench prints each sample's input, previous input and held error for the model.
+   * - R9
+     - The hold buffer's offset (2.6 mV sigma) was not auto-zeroed, so about one die in twelve would put
+       the code-32 centre outside code 32 and fault.
+     - serious (missing-code yield row)
+     - The flip-around stage stores the amplifier's offset on the hold capacitor.
+     - track_hold_static, own rows th_offset_sigma (30 samples at ss, at most 0.8 mV) and th_column_error
+       (within 1 mV at every corner). First design 2.56 mV sigma at ss and -0.9 to -2.2 mV. Now
+       0.040 mV sigma at ss and 0.06 to 0.11 mV (schematic).
+   * - R10
+     - C32 drove the test switch from about 0.94 kOhm and the column from 2 kOhm, so the two paths split
+       the switch charge differently.
+     - serious (self-test bounds another pedestal)
+     - The charge that sets the sample is that of the feedback switch, the same on both paths.
+     - track_hold_static with the real ladder on c32, own row th_path_match (within 0.3 mV at every
+       corner). First design -0.62 to -1.53 mV. Now -0.005 to 0.017 mV (schematic).
+   * - R11
+     - buffer_loop drove fb from an AC ground, so the output never carried the feedback network or the
+       fine lines, and the row read 62.1 deg at ff.
+     - serious (stability row read high)
+     - buffer_loop breaks the loop in series between the summing node and the amplifier's inverting
+       input, with the double injection, and carries the real ladder, multiplexer and both banks.
+     - buffer_loop at every corner: track and four hold-phase loads, held put at 0.1047, 0.4047 and
+       0.6953 V by a DC servo. The track loop first read 56.9 deg at ff; with a 0.66 pF Miller capacitor
+       the worst is 65.9 deg (ff, track), 70.5 deg at tt, 76.0 deg at ss (schematic).
+   * - R12
+     - autozero_loop ran with its plate half-floating on 3.5 kOhm; a fine comparator on held and a coarse
+       comparator on a bare tap about double the gate node's capacitance.
+     - serious (stability row read high)
+     - autozero_loop runs four loads: fine on the 0.1 V tap through the multiplexer, fine on the top tap,
+       fine with its plate on held from the real track-and-hold, coarse straight on T8.
+     - autozero_loop at every corner, worst taken: 67.7 deg at ss (fine on the 0.1 V tap), 78.8 deg at
+       tt, 83.3 deg at ff (schematic); on the extracted comparator 64.8 deg at ss, 75.1 deg at tt and 80.1 deg at ff (signoff run of signoff/adc.toml and of
+       signoff/fine_bank.toml).
+   * - R13
+     - With every code centre moved 3 mV down, codes near the segment edges read one low at every
+       corner (43 codes at ff), because the held value sat low and the fine residue at the segment edges
+       was over budget.
+     - serious (margin of the codes rows, model agreement)
+     - The flip-around stage removes the track-and-hold's static error, and the widened tap path brings
+       the fine residue inside 0.3 mV.
+     - th_static_error (worst of codes 0, 32 and 63, at most 1.2 mV): 0.29 mV at ss, 0.23 mV at tt,
+       0.16 mV at ff (schematic). Fine-bank run: 0.275 mV at ss (extracted). The agreement transitions at the segment
+       edges come with the model.
+   * - R14
+     - held_settling carried its own ladder, the loop benches their own cores and the offset bench a
+       stand-in tap switch, so a drawn block would not reach those rows.
+     - serious (extracted rows would simulate the schematic)
+     - Every bench instantiates the listed cells and the netlists above them. The comparator and
+       track_hold open their loops at their ports, and each instance joins them.
+     - The staircase, held_settling, buffer_loop, comparator_offset, autozero_loop and the fine-bank run
+       simulate the extracted comparator and fine bank through the layout keys of signoff/adc.toml, and
+       signoff prints which cells stay schematic in each run. The extracted bank first failed
+       held_settling (2.64 mV at ss, held rail beside held_on); the rails were reordered
+       (doc/design_notes.md, Layout).
+
+Review of the flip-around front end
+-----------------------------------
+
+A fresh reviewer read the specification, the architecture and doc/front_end.md, worked cases by hand and in
+small runs of the kit's devices, and reported the findings below. The plan was changed before the circuit
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - F1
+     - A reference filtered from C32 (50 kOhm, 1 pF) integrates the fine capacitors' charge when they
+       land on T32 to T40 at the tap phase, so the reference moved by 0.29 mV between sampling and
+       decision for a repeated code 32 and by 0.7 mV when codes 32 and 39 alternate.
+     - serious (static error, self-test margin)
+     - The reference is a divider of two res_high_po from vrefl and vrefh with 3.3 pF, on a node that no
+       switched capacitor touches.
+     - held_settling prints reference_move_mv, own row th_reference_move (at most 0.05 mV, every
+       corner): 0.014 mV at ss, 0.025 mV at ff (schematic). 2 pF gave 0.052 mV at ff.
+   * - F2
+     - Moved onto held at 15.3 ns, while held still sits at the reference, the coarse gates jump by
+       (0.405 V - T(8c)) x 0.87, up to 0.2 V, and the preamplifiers are still recovering at 20 ns.
+     - serious (codes rows near the coarse thresholds)
+     - The coarse capacitors stay on their taps until 17.5 ns and move at 17.8 ns. Their own kick on held
+       then left 10 to 24 mV at a 20 ns strobe, so the coarse strobe moved to 22.5 ns, the segment
+       register to 25 ns and the fine phases by 2.5 ns.
+     - held_settling, own row held_coarse (held within 4 mV at the coarse strobe, ss): 2.17 mV. The
+       staircase rows at every corner. The model's coarse path is listed (model_coarse_recovery).
+   * - F3
+     - The output device has a gm/gds of about 4 near 0.1 V, so a 250 MHz amplifier reaches 56 to 61 dB
+       of loop gain there, not 70 dB, and the finite-gain error at the code-0 centre is 0.3 to 0.6 mV.
+     - serious (static error near code 0)
+     - The folded cascode carries the gain at 0.1 V, and the static budget takes the measured term.
+     - buffer_loop prints the DC loop gain in hold at 0.1047 V: 62.9 dB at ff, 70.3 dB at tt, 76.3 dB at
+       ss. th_static_error at code 0: 0.10 mV or less (schematic).
+   * - F4
+     - In hold, sum has no DC path, so buffer_loop's operating point would sit at the reference in every
+       hold case and report the 0.4 V loop three times.
+     - minor (stability row)
+     - A DC servo through 1 GH sets held at each target, and the bench reports held's distance from it.
+     - buffer_loop, every case within 5 mV of its target (the bench prints servo_error_mv otherwise).
+   * - F5
+     - With a bench source on c32, the test path's switch charge returning into the ladder after the
+       sampling instant is missed, which is most of the 0.3 mV path limit.
+     - minor (th_path_match)
+     - track_hold_static takes c32 and the reference from the real ladder and divider.
+     - th_path_match at every corner, above.
+   * - F6
+     - The dummy's drive was not specified. A slow fall or a dummy early by 20 ps leaves 0.6 to 1.0 mV.
+     - minor (static error)
+     - S_fb is driven by its own inv_4, and the dummy from the next inverter, so it turns on after S_fb
+       is off. A planted fault (the dummy on S_fb's own gate) gives 5.0 to 8.4 mV and is caught by
+       th_column_error.
+     - th_column_error and th_static_error at every corner, above; the planted fault
+       track_hold_dummy_in_phase in CI.
+   * - F7
+     - The amplifier's own noise is sampled twice in a flip-around stage, about 0.45 mV rms at held
+       against 0.09 mV of kT/C.
+     - minor (SNDR and yield budgets)
+     - The model takes the held noise from .noise runs of the amplifier in both loops, labelled as an
+       estimate.
+     - Not built yet: listed in signoff/pending (model_hold_noise).
+
 Results of the review runs
 --------------------------
 
@@ -114,8 +266,9 @@ equals the mean of the other units and C32 lies at the midpoint of T32 and T33 t
 0.1 uV resolution, because every unit and both halves of unit 32 are made of the same resistor. The
 ladder current is 0.158 to 0.161 mA at tt, 0.140 to 0.143 mA at ss and 0.183 to 0.186 mA at ff.
 
-Fine-bank run (R1, R2), ``make fine_bank_run``, schematic, with two resistors a ladder unit (0.16 mA).
-Largest tap-side error of the nine fine capacitors at 30 ns, in mV:
+Fine-bank run (R1, R2), ``make fine_bank_run``, extracted comparator and fine bank, with the widened tap path
+and the timing of doc/front_end.md. Largest tap-side error of the nine fine capacitors as their auto-zero
+ends (32.4 ns), in mV, budget 0.3 mV:
 
 .. list-table::
    :header-rows: 1
@@ -125,47 +278,164 @@ Largest tap-side error of the nine fine capacitors at 30 ns, in mV:
      - tt, after 0 and 63 alternating
      - ss, rising step
      - ss, after 0 and 63 alternating
+     - ff, rising step
+     - ff, after 0 and 63 alternating
    * - 0
-     - 0.095
-     - 0.101
-     - 0.192
-     - 0.181
+     - 0.046
+     - 0.049
+     - 0.086
+     - 0.082
+     - 0.027
+     - 0.031
    * - 24
-     - 0.158
-     - 0.166
-     - 0.345
-     - 0.322
+     - 0.068
+     - 0.072
+     - 0.151
+     - 0.139
+     - 0.036
+     - 0.040
    * - 31
-     - 0.152
-     - 0.145
-     - 0.261
-     - 0.281
+     - 0.083
+     - 0.079
+     - 0.129
+     - 0.138
+     - 0.048
+     - 0.044
    * - 32
-     - 0.174
-     - 0.183
-     - 0.424
-     - 0.395
+     - 0.076
+     - 0.080
+     - 0.186
+     - 0.171
+     - 0.038
+     - 0.041
    * - 39
-     - 0.176
-     - 0.169
-     - 0.305
-     - 0.329
-   * - 60
-     - 0.156
+     - 0.094
+     - 0.091
      - 0.146
-     - 0.658
-     - 0.588
+     - 0.158
+     - 0.054
+     - 0.050
+   * - 60
+     - 0.068
+     - 0.063
+     - 0.275
+     - 0.247
+     - 0.038
+     - 0.033
    * - 63
-     - 0.240
-     - 0.232
-     - 0.541
-     - 0.584
+     - 0.105
+     - 0.101
+     - 0.172
+     - 0.189
+     - 0.054
+     - 0.050
 
-The tt run meets 0.3 mV and the ss run does not (0.66 mV at code 60). As R2 provides, the ladder current
-was raised for a second ss run, with three resistors a unit (2.5 kOhm, 0.21 mA at ss). It gave 0.658 mV
-at code 60 and at most 0.39 mV below code 56, hardly better, so the ladder's Thevenin resistance is not
-what limits the residue. The largest errors sit at the top of the range, where the NMOS of the
-multiplexer and of the comparator's tap switch are weakest, and the comparator's own bench shows the
-preamplifier's gates relaxing in common mode through its 21 kOhm loads with a time constant near 2.6 ns.
-The ladder went back to two resistors a unit, and the ss miss stands in signoff/pending until the tap
-path is resized with the corners.
+The first landing's schematic run, with W = 2 um switches in the tap path and the auto-zero ending at 30 ns,
+left 0.66 mV at ss (code 60) and 0.24 mV at tt. A third resistor a ladder unit (0.21 mA at ss) gave
+0.658 mV, so the ladder's Thevenin resistance was not what limited the residue; the series resistance of
+the multiplexer NMOS and the comparator's tap switch at the top of the range was. Widening them to 4 and
+6 um brought the schematic to 0.21 mV at ss (doc/design_notes.md, fine-bank residue).
+
+Crossings (R5), ``make -j 4 crossings`` (benches/crossings.toml), run outside CI. ss_hot is ss at 1.7 V and
+70 C with high passives, ff_low_supply ff at 1.7 V and 70 C with low passives, ss_passives_low ss at 1.7 V
+and -10 C with low passives, ff_passives_high ff at 1.9 V and 70 C with high passives. Each bench runs once
+at each crossing, mismatch rows with their 30 samples. held_settling, buffer_loop, autozero_loop,
+comparator_offset, fine_bank and the staircase simulate the extracted comparator and fine bank; the
+track-and-hold benches, the ladder and the logic are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_hot
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - th_residual (1.0 mV)
+     - 0.169
+     - 0.107
+     - 0.120
+     - 0.056
+   * - th_offset_sigma (0.8 mV)
+     - 0.039
+     - 0.050
+     - 0.050
+     - 0.038
+   * - th_column_error (1.0 mV)
+     - 0.114
+     - 0.118
+     - 0.168
+     - 0.041
+   * - th_path_match (0.3 mV)
+     - 0.020
+     - 0.016
+     - 0.039
+     - 0.006
+   * - th_static_error (1.2 mV)
+     - 0.280
+     - 0.214
+     - 0.261
+     - 0.213
+   * - held_settling (1.5 mV)
+     - 0.223
+     - 0.159
+     - 0.172
+     - 0.508
+   * - held_coarse (4 mV)
+     - **4.57, missed**
+     - 0.75
+     - 0.96
+     - **4.63, missed**
+   * - th_reference_move (0.05 mV)
+     - 0.017
+     - 0.029
+     - 0.036
+     - 0.015
+   * - buffer_stability (60 deg), worst case
+     - 73.3
+     - 63.4
+     - **56.0, missed (track)**
+     - 81.1
+   * - autozero_stability (60 deg), worst case
+     - 72.1
+     - 77.3
+     - 70.6
+     - 80.3
+   * - offset_sigma (1.5 mV), 30 samples
+     - 0.64
+     - 0.84
+     - 0.79
+     - 0.70
+   * - fine-bank residue (0.3 mV)
+     - 0.240
+     - 0.087
+     - 0.136
+     - 0.104
+   * - decode_errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ladder current (mA)
+     - 0.140
+     - 0.183
+     - 0.187
+     - 0.139
+   * - staircase code errors (0), ready, power
+     - 0, 0.793 us, 4.45 mW
+     - 0, 0.793 us, 4.59 mW
+     - not run
+     - not run
+
+Two rows miss at the crossings, and both stand in signoff/pending with their figures:
+
+- buffer_stability at ss_passives_low: the track loop has 56.0 deg. Slow devices lower the output
+  pole while the low MIM corner shrinks the Miller capacitor, so the loop crosses unity at 219 MHz instead
+  of about 190 MHz. Three attempts on buffer_loop at that crossing (doc/design_notes.md): a longer zero
+  resistor gave 56.5 deg, a shorter one 52.9 deg, and a Miller capacitor of 20 x 20 um 65.0 deg, but that
+  capacitor left held 5.8 mV off at the coarse strobe at ss (own row held_coarse, 4 mV) and 9.5 mV at
+  ss_hot, so it was not taken.
+- held_coarse at ss_hot and ff_passives_high: held is 4.57 and 4.63 mV off at the coarse strobe after the
+  coarse capacitors' kick, against the 4 mV share of the coarse tolerance that the plan gives it. The
+  overrange covers one LSB (9.4 mV) less the coarse comparators' offsets, and the staircase at ss_hot lost
+  no code.

@@ -306,6 +306,14 @@ def draw_comparator(cell, devices):
     def stripe_x(device):
         return [centre(s)[0] for s in device.stripes()]
 
+    def guard_to_rail(guard, strap_x, via_x, rail_y):
+        """A guard ring strapped across the axis on metal 1 and stacked at both sides to a vss rail of its own."""
+        canvas.box(M1, strap_x, guard[1], mirror_x(strap_x), guard[3])
+        for x in (via_x, mirror_x(via_x)):
+            canvas.stack(x, rail_y, 4, across=True)
+        rail(canvas, rail_y)
+        plan["rails"].append(rail_y)
+
     def to_rail(x, y, rail_y):
         """From metal 1 at (x, y) through a metal 3 column to the rail at rail_y."""
         canvas.stack(x, y, 3, across=True)
@@ -313,7 +321,9 @@ def draw_comparator(cell, devices):
         canvas.via3(x, rail_y)
 
     # rails along the bank, bottom group
-    rails = dict(vss=0.5, held=1.4, held_on=2.3, tap_on=3.2, vdda=4.1)
+    # held at the edge, with vss between it and the phase rails: next to held_on it took 24 fF from held_on
+    # in the bank and rang 2.6 mV at 27 ns (held_settling, ss, extracted)
+    rails = dict(held=0.5, vss=1.4, held_on=2.3, tap_on=3.2, vdda=4.1)
 
     # input switches and the replica path of plate B
     row_y = 2.6
@@ -667,12 +677,7 @@ def draw_comparator(cell, devices):
         column(stage2_x, stage2_y, y, LATCH_COLUMN)
         canvas.via1(device.x, input_y + 0.6)
         canvas.wire(M2, [(device.x, input_y + 0.6), (device.x, nmos_y - 0.25)], LATCH)
-    guard = sa_in_a.guard()
-    canvas.box(M1, 7.0, guard[1], mirror_x(7.0), guard[3])
-    for x in (7.25, mirror_x(7.25)):
-        canvas.stack(x, vss_input, 4, across=True)
-    rail(canvas, vss_input)
-    plan["rails"].append(vss_input)
+    guard_to_rail(sa_in_a.guard(), 7.0, 7.25, vss_input)
 
     # cross-coupled pairs, n-channel under p-channel in one column a side; resets outside
     san_a = put("sa_n", column_a, nmos_y)
@@ -685,12 +690,7 @@ def draw_comparator(cell, devices):
         poly_bars(canvas, device)
     canvas.box(NWELL, reset_a.bbox()[0], reset_a.bbox()[1], reset_b.bbox()[2], reset_b.bbox()[3])
 
-    guard = san_a.guard()
-    canvas.box(M1, 7.1, guard[1], mirror_x(7.1), guard[3])
-    for x in (7.4, mirror_x(7.4)):
-        canvas.stack(x, vss_nmos, 4, across=True)
-    rail(canvas, vss_nmos)
-    plan["rails"].append(vss_nmos)
+    guard_to_rail(san_a.guard(), 7.1, 7.4, vss_nmos)
 
     strap = pmos_y - 0.25
     vdda_column = column_a - 4.8

@@ -6,7 +6,10 @@
 // hold edge comes three clocks after that code appears.
 
 module sequencer #(
-    parameter int BIAS_CYCLES = 20,
+    // The hold amplifier's cascode biases settle 0.6 to 0.7 us after enable (staircase, tt, extracted
+    // comparators); with 20 cycles the self-test at 30 MS/s needed five conversions. 60 cycles start the
+    // self-test at 0.73 us (25 MS/s) and 0.6 us (30 MS/s), and a fault still shows by 1.7 us.
+    parameter int BIAS_CYCLES = 60,
     parameter int FIRST_AZ_CYCLES = 80,
     parameter int TEST_LIMIT = 24
 ) (

@@ -74,7 +74,9 @@ for b in range(6):
 o.append("")
 o.append(".control")
 o.append("save v(vddd) i(vddd) v(capture) " + " ".join(f"v(seg{s})" for s in range(8)) + " " + " ".join(f"v(code{b})" for b in range(6)))
-o.append(f"tran 10p {8 * PERIOD}n")
+# A 0.05 ns step limit reads the same codes as 10 ps and the segment delay within 0.02 ns (tt), at a
+# fifth of the CPU time.
+o.append(f"tran 0.05n {8 * PERIOD}n")
 o.append("")
 o.append("compose order values " + " ".join(str(f) for f in ORDER))
 o.append("let half = v(vddd)[0] / 2")

@@ -1,44 +1,68 @@
 # akebi-column: 6-bit 25 MS/s subranging column ADC in SKY130
 
-akebi-column is a 6-bit, 25 MS/s subranging ADC for one column group of the image sensor in a capsule camera. It is built in SKY130 (sky130A) at 1.8 V (1.7 to 1.9 V) for -10 to 70 C, and converts column voltages from 0.1 to 0.7 V, so one LSB is 9.375 mV. Every comparator is a reference-sampling comparator with auto-zero: its coupling capacitor charges to a ladder tap while feedback switches around the preamplifier store its offset, and then moves to the held input. At start-up the converter auto-zeroes, converts its own code-32 tap until it reads 32 twice in a row, and raises ready.
+akebi-column is a 6-bit, 25 MS/s subranging ADC for one column group of the image sensor in a capsule camera. It is built in SKY130 (sky130A) at 1.8 V (1.7 to 1.9 V) for -10 to 70 C, and converts column voltages from 0.1 to 0.7 V, so one LSB is 9.375 mV. Every comparator is a reference-sampling comparator with auto-zero: its coupling capacitor charges to a ladder tap while feedback switches around the preamplifier store its offset, and then moves to the held input. At start-up the converter waits for its bias, auto-zeroes, converts its own code-32 tap until it reads 32 twice in a row, and raises ready.
 
 ```
- vin --[column, 2 kOhm]--+-- S_col --+
-                                      +-- C_H -- hold buffer --- held ---+--> 7 coarse comparators (T8..T56)
- ladder tap C32 -------- S_test -----+                                   |      | thermometer -> segment register (22.5 ns)
-                                                                         |      v
- vrefh 0.7 V -- ladder, 64 units -- vrefl 0.1 V                          +--> 9 fine comparators, fine j on T(8s+j)
-   taps T0..T64, C32 --> coarse taps and the tap multiplexer                    | fine thermometer + segment
-                                                                                v
- clk 200 MHz, enable --> sequencer (SystemVerilog in d_cosim) --> phase drivers     encoder --> sequencer --> code[5:0], valid, ready, fault
+                S_in                          S_out
+ vin --[column]--o/o--+------------------------o/o------+
+                      |  plate                          |
+ ladder C32 ----o/o---+                                 |
+                S_test|                                 |
+                     === C_H                            |
+                      |  sum                            |
+                      +--o/o--+                         |
+                      |  S_fb |                         |
+                      +--|-\  |                         |
+                         |  >-+-------------------------+--- held --+--> 7 coarse comparators (T8..T56)
+ reference 0.4 V --------|+/  hold amplifier                        |      | thermometer -> segment register (25 ns)
+                                                                    |      v
+ vrefh 0.7 V -- ladder, 64 units -- vrefl 0.1 V                     +--> 9 fine comparators, fine j on T(8s+j)
+   taps T0..T64, C32 --> coarse taps and the tap multiplexer               | fine thermometer + segment
+                                                                           v
+ clk 200 MHz, enable --> sequencer (SystemVerilog in d_cosim) --> phase drivers   encoder --> sequencer --> code[5:0], valid, ready, fault
 ```
+
+The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold amplifier is closed in unity gain through S_fb and the input charges C_H against the summing node; at 15 ns S_fb opens, which is the sampling instant, and C_H is flipped around the amplifier, so that held equals the sample with the amplifier's offset cancelled. Each conversion is eight clocks (40 ns): track to 15 ns, coarse capacitors on their taps to 17.5 ns and on held from 17.8 ns, coarse strobe at 22.5 ns, segment register at 25 ns, fine capacitors on their taps until their auto-zero ends at 32.5 ns and back on held at 32.8 ns, fine strobe at 37.5 ns, code register at 40 ns.
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated wire loads, no layout yet. Each was made by `signoff run signoff/adc.toml` inside one whole `.ci/run` on a clean clone (2,047 s on 8 cores, verdict SIGNOFF OPEN), at the bench and corner named (tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones). Where a row covers several corners, the worst is shown and the others follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (one run of each on 2026-12-23: SIGNOFF OPEN for signoff/adc.toml, with every open item on the pending list, and SIGNOFF PASS for signoff/fine_bank.toml), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners, the worst is shown and the others follow in brackets.
 
-| Row | Limit | Result | Bench, corners |
+| Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
-| Codes correct, 64 code centres at 25 MS/s, tt | 0 wrong | 0 wrong | staircase, tt |
-| Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase |
-| Enable to ready | 2 us | 0.633 us at ss (0.593 at tt and ff) | staircase |
-| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 5.00 mW | staircase, tt |
-| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.44 mV | comparator_offset, ss |
-| Held output error 12 ns after the hold edge | 1.5 mV | 0.25 mV | held_settling, ss |
-| Hold buffer phase margin, 16 and 7 comparators of load | 60 deg | 62.1 deg at ff (66.0 tt, 69.9 ss) | buffer_loop |
-| Preamplifier phase margin in auto-zero | 60 deg | 76.7 deg at ss (86.7 tt, 89.6 ff) | autozero_loop |
-| Segment decoder and encoder, 88 vectors (own row) | 0 wrong | 0 wrong at tt, ss and ff | logic_decode |
-| Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong | staircase_30msps, tt |
-| Stretch: residual offset sigma | 1.0 mV | 0.44 mV | comparator_offset, ss |
-| Model rows (agreement, missing-code yield, SNDR), sequencer bench and flow rows | | not built yet | listed in signoff/pending |
+| Codes correct, 64 code centres at 25 MS/s, tt | 0 wrong | 0 wrong | staircase, tt, extracted |
+| Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase, extracted |
+| Enable to ready | 2 us | 0.793 us at ss (0.793 at tt and ff) | staircase, extracted |
+| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 4.81 mW (4.35 at ss, 5.29 at ff) | staircase, tt, extracted |
+| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.55 mV | comparator_offset, ss, extracted comparator |
+| Held output error 12 ns after the hold edge | 1.5 mV | 0.86 mV | held_settling, ss, extracted banks |
+| Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 65.0 deg at ff (69.6 tt, 75.7 ss) | buffer_loop, extracted banks |
+| Preamplifier phase margin in auto-zero, four loads | 60 deg | 64.8 deg at ss (75.1 tt, 80.1 ff) | autozero_loop, extracted comparator |
+| Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong (ready 0.659 us) | staircase_30msps, tt, extracted |
+| Stretch: residual offset sigma | 1.0 mV | 0.55 mV | comparator_offset, ss, extracted comparator |
+| Own: segment decoder and encoder, 88 vectors | 0 wrong | 0 wrong at tt, ss and ff | logic_decode, schematic |
+| Own: held samples of an 11.914 MHz sine, rms residual after a sine fit | 1.0 mV | 0.150 mV at ss (0.049 to 0.150) | track_hold_sine, schematic |
+| Own: track-and-hold error at the code-32 centre, sigma of 30 samples | 0.8 mV | 0.040 mV | track_hold_static, ss, schematic |
+| Own: track-and-hold error at the code-32 centre, nominal | within 1 mV | 0.112 mV at ss (0.059 to 0.112) | track_hold_static, schematic |
+| Own: column path against the self-test path | within 0.3 mV | 0.017 mV at tt (-0.005 to 0.017) | track_hold_static, schematic |
+| Own: worst track-and-hold error at codes 0, 32 and 63 | 1.2 mV | 0.294 mV at ss (0.156 to 0.294) | track_hold_static, schematic |
+| Own: held at the coarse strobe after a full-scale step | 4 mV | 2.54 mV | held_settling, ss, extracted banks |
+| Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.029 mV at ff (0.017 to 0.029) | held_settling, extracted banks |
+| Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator |
 
-The power at ss is 4.55 mW and at ff 5.46 mW. Open design items that no row catches yet stand in signoff/pending too: the fine-bank run at ss leaves 0.66 mV on the fine taps at 30 ns against a 0.3 mV budget (doc/design_review.rst), and the layout, the model and the planted faults are not built.
+The model rows (agreement, missing-code yield, SNDR) and the sequencer's bench and flow rows are not built yet; they stand in signoff/pending, which CI prints with the other open items.
+
+The drawn blocks pass DRC in KLayout and Magic, LVS and a capacitance-only extraction (`make layout`, signoff/fine_bank.toml): the comparator is 1,540.5 um2 and the fine bank, nine comparators with a dummy at each end, 16,946 um2 (signoff's area figures).
+
+![Fine bank: nine comparators between two dummies, with the held, bias and phase rails along the bottom and top](doc/fine_bank.png)
+
+Crossings of the ranges (ss and ff at 1.7 V and 70 C, ss with low passives at -10 C, ff with high passives at 1.9 V and 70 C) are run by `make crossings` outside CI; their results and the two rows that they miss are in doc/design_review.rst (R5) and signoff/pending.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdda | supply | analog 1.8 V: hold buffer, comparators, ladder drivers, phase drivers, bias |
+| vdda | supply | analog 1.8 V: hold amplifier, comparators, ladder, phase drivers, bias |
 | vddd | supply | logic 1.8 V: sequencer buffers, segment decoder, encoder |
 | vss | supply | ground |
 | vin | input | column line, 0.1 to 0.7 V |
@@ -51,29 +75,30 @@ The power at ss is 4.55 mW and at ff 5.46 mW. Open design items that no row catc
 | ready | output | self-test passed |
 | fault | output | self-test failed after 24 conversions |
 
-The column is sampled during the first three clocks of each conversion, and the hold edge comes three clocks after the code and valid update. During the self-test, code shows the test tap's result and valid stays low.
+The column is sampled during the first three clocks of each conversion, and the hold edge comes three clocks after the code and valid update. During the self-test, code shows the test tap's result and valid stays low. After enable rises the sequencer waits 60 clocks for the bias and auto-zeroes for 80, so the self-test starts 0.73 us after enable at 25 MS/s.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one block a file, hand-written SPICE subcircuits |
+| netlist/ | one block a file, hand-written SPICE subcircuits (the ladder and the tap multiplexer are generated by tools/) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | plain ngspice decks, one a bench |
-| adc_measure/ | Python measurement of the benches (raw files, code counting) |
-| tools/ | generators of the gm/ID tables and of the staircase decks |
+| layout/ | the gdstk script that draws the comparator, its dummy and the fine bank, the Magic device list it uses, and the picture's script |
+| benches/ | plain ngspice decks, one a bench; crossings.toml holds the crossing corners |
+| adc_measure/ | Python measurement of the benches (raw files, code counting, sine fit) |
+| tools/ | generators of the gm/ID tables, the ladder, the multiplexer and the long decks |
 | tables/ | gm/ID tables of nfet_01v8 and pfet_01v8 at tt (generated by tools/gmid_tables.py) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
-| tests/ | pytest cases of the measurement code |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | front-end design, design review, design notes and the layout picture |
+| tests/ | pytest cases of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
 
 ## Running it
 
-The project needs ngspice with d_cosim, Verilator, g++, Python 3 with numpy, scipy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs ngspice with d_cosim, Verilator, g++, Magic, KLayout, Python 3 with numpy, scipy, pytest and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 On a fresh machine these two commands do all the set-up:
 
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source and calls `make test`. `make tables` regenerates the gm/ID tables, `make fine_bank_run` and `make ladder_run` make the review runs.
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. Other targets: `make layout` draws the comparator and the fine bank, renders doc/fine_bank.png and runs signoff/fine_bank.toml; `make crossings` (use `make -j 4 crossings`) runs the crossing corners; `make fine_bank_run` and `make ladder_run` make the review runs of doc/design_review.rst; `make tables` regenerates the gm/ID tables.

@@ -6,6 +6,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Outputs scrambled in d_cosim.** In the first co-simulation only test_sel, seg_clear and fine_held ever rose, at 35 ps, and no phase followed the clock. ngspice packs a Verilator port vector MSB first across the bridge's node list, so clk had gone to code_in[5]. The node lists in subranging_adc now run from the top bit down, and a phase check (sequencer, bridges and phase drivers at tt) shows every edge at its planned time.
 
+**Self-test late at 30 MS/s.** The hold amplifier's cascode biases settle 0.6 to 0.7 us after enable (staircase, tt, extracted comparators), because 20 uA branches charge their 1.3 pF decoupling capacitors. With the plan's 20-cycle bias wait the first self-test conversion came at 0.44 us at 30 MS/s, the self-test needed five conversions, and the staircase lost code 0 (staircase_30msps, tt). The bias wait is now 60 cycles, so the self-test starts at 0.73 us at 25 MS/s and 0.60 us at 30 MS/s, and a fault still shows by 1.7 us. The decoupling stays, since it keeps the bias nets still between sampling and decision.
+
 **Self-test one conversion late.** The first version skipped the result of the first self-test conversion, on the reasoning that nothing had been converted before it. The code register at the end of that conversion already holds its result, so ready came at 0.63 us instead of 0.59 us. The skip flag was removed.
 
 **vlnggen names its library after a .v file.** Given only SystemVerilog sources, ngspice's vlnggen script writes a library called `.so`. The Makefile renames it to build/cosim/sequencer_cosim.so.
@@ -58,6 +60,10 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Coarse decision 24 mV off held at 20 ns.** Moved to held at 17.8 ns, the seven coarse capacitors kick held by 40 to 63 mV, and with the coarse strobe at 20 ns held was still 10 to 24 mV off after a full-scale step (held_settling, tt and ss), past the one-LSB reach of the overrange. The coarse strobe now comes at 22.5 ns, the segment register at 25 ns and the fine auto-zero on its taps from 25.3 to 32.5 ns: held is within 2.2 mV at the coarse strobe at ss. Leaving held at 25 ns put the fine held switches' kick at 25 ns, 1.24 mV left at 27 ns, so the fine capacitors still leave held at 22.5 ns and float on their pre-charge until the multiplexer connects them (0.60 mV at 27 ns, ss).
 
+**Track loop at 56 deg at a crossing (open).** At ss, 1.7 V, -10 C with low resistors and capacitors (ss_passives_low, benches/crossings.toml) the track loop has 56.0 deg (buffer_loop, extracted banks), against 76.0 deg at ss with high passives: the low MIM corner shrinks the Miller capacitor while slow devices lower the output pole. Attempts, each buffer_loop at that crossing: zero resistor 5 x 18 um instead of 5 x 14 um, 56.5 deg; 5 x 10 um, 52.9 deg; Miller capacitor 20 x 20 um instead of 18 x 18 um, 65.0 deg, with every hold case above 73 deg, but held 5.82 mV off at the coarse strobe at ss (held_coarse, 4 mV), 9.48 mV at ss_hot and 9.77 mV at ff_passives_high, because the coarse capacitors' kick then rings slower. The design keeps 18 x 18 um, and the crossing stands in signoff/pending.
+
+**Held 4.6 mV off at the coarse strobe at two crossings (open).** The coarse capacitors' move onto held at 17.8 ns kicks it by 48 to 78 mV, and at ss_hot and ff_passives_high held is 4.57 and 4.63 mV off at 22.5 ns against the 4 mV coarse tolerance (held_settling, extracted banks); at the specification's corners it is 2.5 mV or less. A larger Miller capacitor made it worse (above). It stands in signoff/pending.
+
 ## Ladder, multiplexer and logic
 
 **Ladder current off by 1%.** The combined models give a res_high_po of W = 5.73 um, L = 0.78 um 116.9 Ohm, against 115.7 Ohm in the older ngspice models. L = 0.785 um gives 117.2 Ohm and 0.160 mA at tt.
@@ -93,5 +99,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **Implant spacing.** psdm.1 (0.38 um) failed between the tap and held switches, between the guard rings of the second stage, its loads and the tail, and between the held switch and the replica resistor. The devices and rings were moved apart.
 
 **Systematic offset of 2.4 mV after extraction.** The first drawing gave the comparator 2.41 mV of offset on its extracted netlist against 0.09 mV on the schematic (comparator_offset, tt). gate_b ran under the az_b rail and took 0.12 fF more from it than gate_a, about 2 mV, and the second stage's A B B A layout gave its two drains 1.16 um2 of unequal junction, about 1.25 mV. Both gates now leave the pair downwards with a vss rail between them and az_b, and the second stage, its loads and the latch are drawn as mirrored halves about the cell's axis. The extracted comparator still reads about 0.5 mV above the schematic at every corner, from the balanced wiring capacitance on the drains and the second stage, which slows their settling before the strobe.
+
+**held rang on the extracted bank.** The first landing of the drawn bank failed held_settling in CI: 2.64 mV at 27 ns at ss against 1.5 mV, where the schematic gives 0.61 mV. The held rail ran next to the held_on rail along the whole bank and took 24 fF from it, so the fine held switches' edge at 22.5 ns kicked held by 21 mV instead of 5 mV, and it was still ringing at 27 ns. The held rail now lies at the cell's edge with the vss rail between it and the phase rails: 0.8 fF from held_on, 0.86 mV at 27 ns (held_settling, ss, extracted).
 
 **Kit cells without rails.** The kit's GDS of inv_1, inv_2 and nor2_1 has no drawn metal 1 rails, only contacts and pin shapes, so the script draws the rails over them.
