@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# ngspice runs at once in make test. Runs side by side share the machine's memory bandwidth and cost up to
-# twice the CPU time (doc/design_review.rst, R7); two at a time keeps CI's CPU time near a 2-core machine's.
-JOBS ?= 2
+# ngspice runs at once in make test, one a core. Runs side by side share the machine's memory bandwidth and
+# cost more CPU time; make test JOBS=2 measures CI as a 2-core machine runs it (doc/design_review.rst, R7).
+JOBS ?= $(shell nproc)
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 

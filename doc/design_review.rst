@@ -101,9 +101,16 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        all, the extracted comparator having twice the schematic's devices once its fingers are split),
        buffer_loop 24 min, logic_decode 14 min, comparator_offset 12 min and the rest 18 min. Runs side by
        side share the memory bandwidth: a schematic staircase took 824 s of CPU alone and 1,858 s among six
-       other runs (with a front end that costs about 7% more in a short run). make test therefore runs two
-       at a time, and logic_decode's step limit went from 10 ps to 0.05 ns (the same codes, a fifth of the
-       CPU time).
+       other runs (with a front end that costs about 7% more in a short run). logic_decode's step limit went
+       from 10 ps to 0.05 ns (the same codes, a fifth of the CPU time). ``.ci/run`` on a clean clone of
+       2ebec6c with two runs at a time (``JOBS=2``, as a 2-core machine runs it): green, 6,293 s wall and
+       208.7 CPU-minutes (user 12,472 s, system 49 s), last lines SIGNOFF OPEN for signoff/adc.toml (only
+       pending items open) and SIGNOFF PASS for signoff/fine_bank.toml, every figure the same as the run
+       above. The time goes to the staircases: 2,457 to 2,617 s each, 169 of the 205 minutes of benches;
+       then buffer_loop 10.5, comparator_offset 9.3, track_hold_sine 5.8, held_settling 3.7,
+       track_hold_static 2.8, logic_decode 2.2 and autozero_loop 1.6 minutes. This misses the
+       160 CPU-minute target and leaves about 15 minutes of the 120 on a 2-core machine; it stands in
+       signoff/pending (ci_cpu_time).
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

@@ -101,4 +101,4 @@ On a fresh machine these two commands do all the set-up:
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. Other targets: `make layout` draws the comparator and the fine bank, renders doc/fine_bank.png and runs signoff/fine_bank.toml; `make crossings` (use `make -j 4 crossings`) runs the crossing corners; `make fine_bank_run` and `make ladder_run` make the review runs of doc/design_review.rst; `make tables` regenerates the gm/ID tables.
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does (6,293 s and 209 CPU-minutes, doc/design_review.rst R7). Other targets: `make layout` draws the comparator and the fine bank, renders doc/fine_bank.png and runs signoff/fine_bank.toml; `make crossings` (use `make -j 4 crossings`) runs the crossing corners; `make fine_bank_run` and `make ladder_run` make the review runs of doc/design_review.rst; `make tables` regenerates the gm/ID tables.
