@@ -164,7 +164,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        input, with the double injection, and carries the real ladder, multiplexer and both banks.
      - buffer_loop at every corner: track and four hold-phase loads, held put at 0.1047, 0.4047 and
        0.6953 V by a DC servo. The track loop first read 56.9 deg at ff; with a 0.66 pF Miller capacitor
-       the worst is 65.9 deg (ff, track), 70.5 deg at tt, 76.0 deg at ss (schematic).
+       the worst is 65.9 deg (ff, track), 70.5 deg at tt, 76.0 deg at ss (schematic), and with the banks
+       extracted 65.0 deg at ff, 69.6 deg at tt, 75.7 deg at ss (signoff run, R7).
    * - R12
      - autozero_loop ran with its plate half-floating on 3.5 kOhm; a fine comparator on held and a coarse
        comparator on a bare tap about double the gate node's capacitance.
@@ -182,8 +183,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - The flip-around stage removes the track-and-hold's static error, and the widened tap path brings
        the fine residue inside 0.3 mV.
      - th_static_error (worst of codes 0, 32 and 63, at most 1.2 mV): 0.29 mV at ss, 0.23 mV at tt,
-       0.16 mV at ff (schematic). Fine-bank run: 0.275 mV at ss (extracted). The agreement transitions at the segment
-       edges come with the model.
+       0.16 mV at ff (schematic). Fine-bank run: 0.275 mV at ss (extracted). The agreement transitions
+       at the segment edges come with the model.
    * - R14
      - held_settling carried its own ladder, the loop benches their own cores and the offset bench a
        stand-in tap switch, so a drawn block would not reach those rows.
@@ -220,7 +221,8 @@ was built.
      - The reference is a divider of two res_high_po from vrefl and vrefh with 3.3 pF, on a node that no
        switched capacitor touches.
      - held_settling prints reference_move_mv, own row th_reference_move (at most 0.05 mV, every
-       corner): 0.014 mV at ss, 0.025 mV at ff (schematic). 2 pF gave 0.052 mV at ff.
+       corner): 0.014 mV at ss, 0.025 mV at ff (schematic); 0.017 to 0.029 mV with the banks extracted
+       (signoff run, R7). 2 pF gave 0.052 mV at ff (schematic).
    * - F2
      - Moved onto held at 15.3 ns, while held still sits at the reference, the coarse gates jump by
        (0.405 V - T(8c)) x 0.87, up to 0.2 V, and the preamplifiers are still recovering at 20 ns.
@@ -228,8 +230,9 @@ was built.
      - The coarse capacitors stay on their taps until 17.5 ns and move at 17.8 ns. Their own kick on held
        then left 10 to 24 mV at a 20 ns strobe, so the coarse strobe moved to 22.5 ns, the segment
        register to 25 ns and the fine phases by 2.5 ns.
-     - held_settling, own row held_coarse (held within 4 mV at the coarse strobe, ss): 2.17 mV. The
-       staircase rows at every corner. The model's coarse path is listed (model_coarse_recovery).
+     - held_settling, own row held_coarse (held within 4 mV at the coarse strobe, ss): 2.17 mV on the
+       schematic, 2.54 mV with the banks extracted (signoff run, R7). The staircase rows at every
+       corner. The model's coarse path is listed (model_coarse_recovery).
    * - F3
      - The output device has a gm/gds of about 4 near 0.1 V, so a 250 MHz amplifier reaches 56 to 61 dB
        of loop gain there, not 70 dB, and the finite-gain error at the code-0 centre is 0.3 to 0.6 mV.

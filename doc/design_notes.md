@@ -84,6 +84,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Multiplexer 0.07 ns later at ss.** The 4 um switches double the gate load of the segment drivers. The offset bench's segment edge was retimed to match; the drivers keep their size.
 
+**CI over its CPU budget once the comparator was extracted (open).** With the comparator and fine bank simulated from their extraction, a staircase takes 2,457 to 2,617 s of CPU with two runs at a time, against about 824 s for the schematic alone, and .ci/run came to 208.7 CPU-minutes against 160 (doc/design_review.rst, R7). The extracted comparator has 82 device instances where the schematic has 41, since each finger and resistor segment is its own instance, and about 250 coupling capacitors. logic_decode's step limit went from 10 ps to 0.05 ns (a fifth of its time, the same codes); the staircases still need a cheaper run, listed as ci_cpu_time.
+
 ## Layout
 
 **Devices missing from the first drawing.** Magic was given the device list by a relative path while it ran in another folder, so it drew nothing. layout/fine_bank.py passes absolute paths.
