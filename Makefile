@@ -71,11 +71,18 @@ ladder_run: deps
 
 # comparator and fine bank, drawn into build/layout; every bench simulates their extraction
 LAYOUT := build/layout/fine_bank.gds
+# what the benches simulate: Magic's extraction with each transistor's fingers joined into one device
+MERGED := build/layout/comparator.merged.spice build/layout/fine_bank.merged.spice
 
-drawn: $(LAYOUT)
+drawn: $(LAYOUT) $(MERGED)
 
 $(LAYOUT): layout/fine_bank.py layout/devices.tcl build/deps.stamp
 	$(PYTHON) layout/fine_bank.py --out build/layout
+
+$(MERGED) &: $(LAYOUT) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/fine_bank.toml comparator fine_bank
+	for cell in comparator fine_bank; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice || exit 1; done
 
 # drawn, pictured in doc/fine_bank.png, then DRC, LVS and extraction
 layout: drawn

@@ -76,6 +76,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        two speed crossings, the staircase. Run; results below. Every block row is met there except
        buffer_stability at ss_passives_low (56.0 deg, track loop) and held_coarse at ss_hot and
        ff_passives_high (4.57 and 4.63 mV), both listed in signoff/pending. Staircases: 0 code errors at ss_hot and ff_low_supply, ready 0.793 us, 4.45 and 4.59 mW.
+       The crossings ran on Magic's netlist of the drawn blocks before its fingers were joined and
+       before the staircase decks took device bypass (R7); they were not run again after.
    * - R6
      - The SNDR budget used the average die, but the row takes the lowest of 100. The fine offsets repeat
        in every segment, so the 99th-percentile die's offset pattern is 2.33 mV rms at 1.5 mV sigma, which
@@ -108,9 +110,16 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        pending items open) and SIGNOFF PASS for signoff/fine_bank.toml, every figure the same as the run
        above. The time goes to the staircases: 2,457 to 2,617 s each, 169 of the 205 minutes of benches;
        then buffer_loop 10.5, comparator_offset 9.3, track_hold_sine 5.8, held_settling 3.7,
-       track_hold_static 2.8, logic_decode 2.2 and autozero_loop 1.6 minutes. This misses the
-       160 CPU-minute target and leaves about 15 minutes of the 120 on a 2-core machine; it stands in
-       signoff/pending (ci_cpu_time).
+       track_hold_static 2.8, logic_decode 2.2 and autozero_loop 1.6 minutes. This missed the
+       160 CPU-minute target. The first 1,305 ns of the tt staircase, run with ngspice's statistics,
+       showed where the staircase's time goes: 72% in evaluating devices, at the same 15,400 time points
+       and 3.5 Newton iterations a point for the schematic (470 s) and the extraction (640 s), where
+       Magic's netlist writes each finger as a transistor (about 470 more in the converter). The benches
+       now simulate that extraction with the fingers of each transistor joined (layout/merge_fingers.py,
+       every capacitor kept), and the staircase decks use device bypass and a 1 ns step limit: 437 s on
+       that window, a third less (doc/design_notes.md, Benches). One ``signoff run signoff/adc.toml -j 8``
+       of this tree: spec 1,679 s wall, the four staircases 1,655 to 1,671 s each with four to eight runs
+       side by side (2,950 to 3,180 s before, with six).
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
@@ -165,7 +174,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - buffer_loop at every corner: track and four hold-phase loads, held put at 0.1047, 0.4047 and
        0.6953 V by a DC servo. The track loop first read 56.9 deg at ff; with a 0.66 pF Miller capacitor
        the worst is 65.9 deg (ff, track), 70.5 deg at tt, 76.0 deg at ss (schematic), and with the banks
-       extracted 65.0 deg at ff, 69.6 deg at tt, 75.7 deg at ss (signoff run, R7).
+       extracted 65.0 deg at ff, 69.6 deg at tt, 76.0 deg at ss (signoff run, R7; 75.7 deg at ss before the
+       extracted fingers were joined).
    * - R12
      - autozero_loop ran with its plate half-floating on 3.5 kOhm; a fine comparator on held and a coarse
        comparator on a bare tap about double the gate node's capacitance.
@@ -173,7 +183,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - autozero_loop runs four loads: fine on the 0.1 V tap through the multiplexer, fine on the top tap,
        fine with its plate on held from the real track-and-hold, coarse straight on T8.
      - autozero_loop at every corner, worst taken: 67.7 deg at ss (fine on the 0.1 V tap), 78.8 deg at
-       tt, 83.3 deg at ff (schematic); on the extracted comparator 64.8 deg at ss, 75.1 deg at tt and 80.1 deg at ff (signoff run of signoff/adc.toml and of
+       tt, 83.3 deg at ff (schematic); on the extracted comparator 63.8 deg at ss, 75.1 deg at tt and 80.5 deg at ff with its fingers joined (signoff run of
+       signoff/adc.toml, R7), and 64.8 deg at ss on Magic's netlist as it is (signoff run of
        signoff/fine_bank.toml).
    * - R13
      - With every code centre moved 3 mV down, codes near the segment edges read one low at every
@@ -231,7 +242,7 @@ was built.
        then left 10 to 24 mV at a 20 ns strobe, so the coarse strobe moved to 22.5 ns, the segment
        register to 25 ns and the fine phases by 2.5 ns.
      - held_settling, own row held_coarse (held within 4 mV at the coarse strobe, ss): 2.17 mV on the
-       schematic, 2.54 mV with the banks extracted (signoff run, R7). The staircase rows at every
+       schematic, 2.49 mV with the banks extracted (signoff run, R7). The staircase rows at every
        corner. The model's coarse path is listed (model_coarse_recovery).
    * - F3
      - The output device has a gm/gds of about 4 near 0.1 V, so a 250 MHz amplifier reaches 56 to 61 dB
@@ -448,4 +459,7 @@ Two rows miss at the crossings, and both stand in signoff/pending with their fig
 - held_coarse at ss_hot and ff_passives_high: held is 4.57 and 4.63 mV off at the coarse strobe after the
   coarse capacitors' kick, against the 4 mV share of the coarse tolerance that the plan gives it. The
   overrange covers one LSB (9.4 mV) less the coarse comparators' offsets, and the staircase at ss_hot lost
-  no code.
+  no code. Three attempts on held_settling at both crossings (doc/design_notes.md): a Miller capacitor of
+  20 x 20 um gave 9.48 and 9.77 mV, a zero resistor of 5 x 18 um 8.62 and 6.51 mV, and a Miller capacitor
+  of 17 x 17 um 2.76 and 2.78 mV, but that capacitor left buffer_stability at 60.7 deg at ff, 0.7 deg from
+  the specification's limit, and 51.0 deg at ss_passives_low, so it was not taken.

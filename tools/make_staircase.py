@@ -51,9 +51,11 @@ Clv valid 0 10f
 Clr ready 0 10f
 Clf fault 0 10f
 
-* KLU halves the run time of this circuit against the default sparse solver
-.options klu
-.tran 0.5n {stop:.4f}n 0 0.5n
+* KLU halves the run time of this circuit against the default sparse solver. Bypass keeps a
+* device's last evaluation while its voltages move less than the tolerances, which takes a fifth
+* off the run time; the step limit of 1 ns binds only between clock edges (doc/design_review.rst, R7).
+.options klu bypass=1
+.tran 0.5n {stop:.4f}n 0 1n
 .save {OUTPUTS} v(enable) i(Vdda) i(Vrefh) i(Vrefl)
 
 .meas tran t_enable when v(enable)='vdd/2' rise=1

@@ -26,29 +26,29 @@ The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold 
 
 ## Results
 
-Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (one run of each on 2026-12-23: SIGNOFF OPEN for signoff/adc.toml, with every open item on the pending list, and SIGNOFF PASS for signoff/fine_bank.toml), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners, the worst is shown and the others follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (signoff/adc.toml run on 2026-12-24: SIGNOFF OPEN, with every open item on the pending list; signoff/fine_bank.toml run on 2026-12-23: SIGNOFF PASS), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners, the worst is shown and the others follow in brackets.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
 | Codes correct, 64 code centres at 25 MS/s, tt | 0 wrong | 0 wrong | staircase, tt, extracted |
 | Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase, extracted |
 | Enable to ready | 2 us | 0.793 us at ss (0.793 at tt and ff) | staircase, extracted |
-| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 4.81 mW (4.35 at ss, 5.29 at ff) | staircase, tt, extracted |
-| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.55 mV | comparator_offset, ss, extracted comparator |
-| Held output error 12 ns after the hold edge | 1.5 mV | 0.86 mV | held_settling, ss, extracted banks |
-| Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 65.0 deg at ff (69.6 tt, 75.7 ss) | buffer_loop, extracted banks |
-| Preamplifier phase margin in auto-zero, four loads | 60 deg | 64.8 deg at ss (75.1 tt, 80.1 ff) | autozero_loop, extracted comparator |
+| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 4.77 mW (4.35 at ss, 5.21 at ff) | staircase, tt, extracted |
+| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.50 mV | comparator_offset, ss, extracted comparator |
+| Held output error 12 ns after the hold edge | 1.5 mV | 0.85 mV | held_settling, ss, extracted banks |
+| Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 65.0 deg at ff (69.6 tt, 76.0 ss) | buffer_loop, extracted banks |
+| Preamplifier phase margin in auto-zero, four loads | 60 deg | 63.8 deg at ss (75.1 tt, 80.5 ff) | autozero_loop, extracted comparator |
 | Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong (ready 0.659 us) | staircase_30msps, tt, extracted |
-| Stretch: residual offset sigma | 1.0 mV | 0.55 mV | comparator_offset, ss, extracted comparator |
+| Stretch: residual offset sigma | 1.0 mV | 0.50 mV | comparator_offset, ss, extracted comparator |
 | Own: segment decoder and encoder, 88 vectors | 0 wrong | 0 wrong at tt, ss and ff | logic_decode, schematic |
 | Own: held samples of an 11.914 MHz sine, rms residual after a sine fit | 1.0 mV | 0.150 mV at ss (0.049 to 0.150) | track_hold_sine, schematic |
 | Own: track-and-hold error at the code-32 centre, sigma of 30 samples | 0.8 mV | 0.040 mV | track_hold_static, ss, schematic |
 | Own: track-and-hold error at the code-32 centre, nominal | within 1 mV | 0.112 mV at ss (0.059 to 0.112) | track_hold_static, schematic |
 | Own: column path against the self-test path | within 0.3 mV | 0.017 mV at tt (-0.005 to 0.017) | track_hold_static, schematic |
 | Own: worst track-and-hold error at codes 0, 32 and 63 | 1.2 mV | 0.294 mV at ss (0.156 to 0.294) | track_hold_static, schematic |
-| Own: held at the coarse strobe after a full-scale step | 4 mV | 2.54 mV | held_settling, ss, extracted banks |
+| Own: held at the coarse strobe after a full-scale step | 4 mV | 2.49 mV | held_settling, ss, extracted banks |
 | Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.029 mV at ff (0.017 to 0.029) | held_settling, extracted banks |
-| Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator |
+| Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator (Magic's netlist as it is, fingers not joined) |
 
 The model rows (agreement, missing-code yield, SNDR) and the sequencer's bench and flow rows are not built yet; they stand in signoff/pending, which CI prints with the other open items.
 
@@ -83,14 +83,14 @@ The column is sampled during the first three clocks of each conversion, and the 
 |---|---|
 | netlist/ | one block a file, hand-written SPICE subcircuits (the ladder and the tap multiplexer are generated by tools/) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
-| layout/ | the gdstk script that draws the comparator, its dummy and the fine bank, the Magic device list it uses, and the picture's script |
+| layout/ | the gdstk script that draws the comparator, its dummy and the fine bank, the Magic device list it uses, the script that joins the fingers of Magic's extraction for the benches, and the picture's script |
 | benches/ | plain ngspice decks, one a bench; crossings.toml holds the crossing corners |
 | adc_measure/ | Python measurement of the benches (raw files, code counting, sine fit) |
 | tools/ | generators of the gm/ID tables, the ladder, the multiplexer and the long decks |
 | tables/ | gm/ID tables of nfet_01v8 and pfet_01v8 at tt (generated by tools/gmid_tables.py) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | doc/ | front-end design, design review, design notes and the layout picture |
-| tests/ | pytest cases of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
+| tests/ | pytest cases of the measurement code and of the finger joining, test inputs (tests/cases) and planted faults (tests/faults) |
 
 ## Running it
 

@@ -62,7 +62,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Track loop at 56 deg at a crossing (open).** At ss, 1.7 V, -10 C with low resistors and capacitors (ss_passives_low, benches/crossings.toml) the track loop has 56.0 deg (buffer_loop, extracted banks), against 76.0 deg at ss with high passives: the low MIM corner shrinks the Miller capacitor while slow devices lower the output pole. Attempts, each buffer_loop at that crossing: zero resistor 5 x 18 um instead of 5 x 14 um, 56.5 deg; 5 x 10 um, 52.9 deg; Miller capacitor 20 x 20 um instead of 18 x 18 um, 65.0 deg, with every hold case above 73 deg, but held 5.82 mV off at the coarse strobe at ss (held_coarse, 4 mV), 9.48 mV at ss_hot and 9.77 mV at ff_passives_high, because the coarse capacitors' kick then rings slower. The design keeps 18 x 18 um, and the crossing stands in signoff/pending.
 
-**Held 4.6 mV off at the coarse strobe at two crossings (open).** The coarse capacitors' move onto held at 17.8 ns kicks it by 48 to 78 mV, and at ss_hot and ff_passives_high held is 4.57 and 4.63 mV off at 22.5 ns against the 4 mV coarse tolerance (held_settling, extracted banks); at the specification's corners it is 2.5 mV or less. A larger Miller capacitor made it worse (above). It stands in signoff/pending.
+**Held 4.6 mV off at the coarse strobe at two crossings (open).** The coarse capacitors' move onto held at 17.8 ns kicks it by 48 to 78 mV, and at ss_hot and ff_passives_high held is 4.57 and 4.63 mV off at 22.5 ns against the 4 mV coarse tolerance (held_settling, extracted banks); at the specification's corners it is 2.5 mV or less. Three attempts, each held_settling at both crossings (signoff sim of benches/crossings.toml, comparator and fine bank extracted by Magic): Miller capacitor 20 x 20 um, 9.48 and 9.77 mV (above); zero resistor 5 x 18 um instead of 5 x 14 um, 8.62 and 6.51 mV; Miller capacitor 17 x 17 um, 2.76 and 2.78 mV, met, but the hold amplifier's phase margin falls to 60.7 deg at ff (buffer_stability, at least 60, 65.0 deg with 18 x 18 um) and 51.0 deg at ss_passives_low, which leaves a specification row 0.7 deg from its limit. The design keeps 18 x 18 um: the crossing stands in signoff/pending with 2.76 mV as the best figure of the three. The staircases at ss_hot and ff_low_supply convert every code, so the overrange still absorbs the miss there.
 
 ## Ladder, multiplexer and logic
 
@@ -84,7 +84,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Multiplexer 0.07 ns later at ss.** The 4 um switches double the gate load of the segment drivers. The offset bench's segment edge was retimed to match; the drivers keep their size.
 
-**CI over its CPU budget once the comparator was extracted (open).** With the comparator and fine bank simulated from their extraction, a staircase takes 2,457 to 2,617 s of CPU with two runs at a time, against about 824 s for the schematic alone, and .ci/run came to 208.7 CPU-minutes against 160 (doc/design_review.rst, R7). The extracted comparator has 82 device instances where the schematic has 41, since each finger and resistor segment is its own instance, and about 250 coupling capacitors. logic_decode's step limit went from 10 ps to 0.05 ns (a fifth of its time, the same codes); the staircases still need a cheaper run, listed as ci_cpu_time.
+**CI over its CPU budget once the comparator was extracted.** With the comparator and fine bank simulated from their extraction, a staircase took 2,457 to 2,617 s of CPU with two runs at a time, and .ci/run came to 208.7 CPU-minutes against 160 (doc/design_review.rst, R7). The first 1,305 ns of the tt staircase, run with ngspice's statistics on this machine (two to eight runs side by side), found the cause: the schematic took 470 s and the extraction 640 s, with the same 15,400 time points and 3.5 Newton iterations a point, and 72% of the time in evaluating devices. Magic writes each gate finger as a transistor of its own, which adds about 470 transistors to the converter. Fixes, each on that window: the fingers of each transistor joined into one device of nf fingers with the summed areas, every capacitor kept (layout/merge_fingers.py, simulated through the extracted key of signoff/adc.toml), 590 s; with device bypass in the staircase decks as well, 462 s; with a step limit of 1 ns, 437 s, a third less than before. Tried and not kept: Gear integration (slower than 800 s), trtol = 10 (no change) and abstol = 100 pA (a further 7%, but it loosens the charge balance on the floating auto-zero plates, which the codes rows depend on). With the fingers joined and bypass on, the rows moved little (signoff run of signoff/adc.toml, 2026-12-24, against the run before): power 4.77 mW at tt (4.81), 5.21 mW at ff (5.29); offset sigma 0.50 mV (0.55, other mismatch draws on fewer devices); autozero_stability 63.8 deg at ss (64.8); held_settling 0.85 mV (0.86); every code, ready and the other stability figures as before.
 
 ## Layout
 
