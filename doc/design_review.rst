@@ -119,7 +119,15 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        every capacitor kept), and the staircase decks use device bypass and a 1 ns step limit: 437 s on
        that window, a third less (doc/design_notes.md, Benches). One ``signoff run signoff/adc.toml -j 8``
        of this tree: spec 1,679 s wall, the four staircases 1,655 to 1,671 s each with four to eight runs
-       side by side (2,950 to 3,180 s before, with six).
+       side by side (2,950 to 3,180 s before, with six). ``.ci/run`` on a clean clone of 185c7a4 with
+       two runs at a time (``JOBS=2``): green, 4,752 s wall and 157.4 CPU-minutes (user 9,395 s, system
+       47 s), last lines SIGNOFF OPEN for signoff/adc.toml (only pending items open) and SIGNOFF PASS for
+       signoff/fine_bank.toml, every figure the same as the run above. The staircases took 1,650 to
+       1,831 s each, 116 of the 152 minutes of benches; then comparator_offset 9.6, buffer_loop 8.4,
+       track_hold_sine 6.2, track_hold_static 3.3, held_settling 3.2, logic_decode 3.1 and autozero_loop
+       2.4 minutes, and about 5 minutes of builds, pytest and signoff/fine_bank.toml. This meets the
+       160 CPU-minute target with 2.6 minutes to spare, and a 2-core machine has about 40 of its 120
+       minutes left for the model's runs.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
