@@ -80,15 +80,16 @@ def merge(text):
         elif inside and words and is_transistor(words):
             drain, gate, source, body, model = words[1:6]
             try:
-                params = {key.lower(): number(value) for key, value in (word.split("=", 1) for word in words[6:])}
+                written = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:])}
             except ValueError:
                 raise NetlistError(f"cannot read the parameters of {line!r}") from None
+            params = {key: number(value) for key, value in written.items()}
             if "w" not in params or "l" not in params:
                 raise NetlistError(f"no w or l in {line!r}")
             if drain == gate == source == body:
                 continue
             fingers = int(round(params.get("nf", 1)))
-            length = words[[word.lower().startswith("l=") for word in words].index(True)].split("=", 1)[1]
+            length = written["l"]
             key = (model, length, round(params["w"] / fingers, 4), gate, body, frozenset((drain, source)))
             if key not in devices:
                 devices[key] = Transistor(words[0], drain, gate, source, body, model, length)
