@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/sequencer_cosim.so
 RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-.PHONY: all deps tables sequencer benches typical fine_bank_run crossings ladder_run drawn layout test clean
+.PHONY: all deps tables sequencer benches typical model sndr datasheet fine_bank_run crossings ladder_run drawn layout test clean
 
 all: sequencer benches drawn
 
@@ -44,6 +44,20 @@ benches: deps
 # the main job: the whole converter converting its staircase at the typical corner
 typical: deps sequencer drawn
 	$(SIGNOFF) sim signoff/adc.toml staircase --corner tt
+
+# the behavioural model at a corner: block runs with their mismatch samples, 1,000 dies and the SNDR of 100
+CORNER ?= ss
+MODEL_RUN := build/model/$(CORNER)
+model: deps sequencer drawn
+	$(SIGNOFF) sim signoff/adc.toml model --corner $(CORNER) --out $(MODEL_RUN) -j 1
+
+# the SNDR of the lowest of 100 dies, every die's SNDR and offset rms, from that run's parameters
+sndr: model
+	$(PYTHON) -m adc_model sndr $(MODEL_RUN)/spec/model/$(CORNER)/parameters.json --dies 100 --seed 2
+
+# doc/datasheet.md and its plots, from the last make test (signoff's tables and run folders) and the model at ss
+datasheet: deps
+	$(PYTHON) tools/make_datasheet.py
 
 # review runs R1, R2 (fine bank) and R4 (ladder), results in doc/design_review.rst
 fine_bank_run: deps sequencer drawn

@@ -50,5 +50,8 @@ Xload held 0 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 .meas tran path_difference_mv param='column_error_mv - test_error_mv'
 .meas tran low_error_mv param='1e3 * (held_low - 0.1046875)'
 .meas tran high_error_mv param='1e3 * (held_high - 0.6953125)'
+* hold amplifier, its bias and the switch drivers, for the datasheet's power by block
+.meas tran supply_current avg i(Vdda) from=160n to=200n
+.meas tran supply_ma param='-1e3 * supply_current'
 .meas tran static_error_mv param='max(abs(column_error_mv), max(abs(low_error_mv), abs(high_error_mv)))'
 .end

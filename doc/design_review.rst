@@ -43,8 +43,9 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        30 ns and leaves about 0.27 mV. If the fine-bank run shows more than 0.3 mV, the ladder current
        rises towards 0.6 mA, which stays inside the power limit.
      - Fine-bank run at tt, ss and ff, at most 0.3 mV: met on the extracted fine bank after the tap path
-       was widened, 0.275 mV at ss, 0.105 mV at tt and 0.054 mV at ff (results below). Transitions T31 and T32 in the model's agreement
-       bench, which is not built yet.
+       was widened, 0.275 mV at ss, 0.105 mV at tt and 0.054 mV at ff (results below). The agreement bench (model_agreement, every corner) walks T24, T32 and the other
+       segment edges on the whole converter, and the model carries the residue fitted from its own
+       fine_residue run (see the model rows in R7's run).
    * - R3
      - The self-test needs the code-32 centre to land in code 32. The hold buffer's offset is not
        auto-zeroed, so with 1.5 mV comparator sigma and up to 3.7 mV of static error, 3% to 25% of
@@ -53,9 +54,10 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - Design to a residual offset sigma of 1.0 mV and a buffer offset sigma of 0.8 mV, with at most 1 mV
        systematic at T32 and T33. The model runs the self-test on every die and counts a die that faults
        as a failed die.
-     - Model at ss: fraction of 1,000 dies that fault, and the missing-code yield. The model is not built
-       yet. The comparator's offset bench runs in CI (offset_sigma), and the track-and-hold's error at
-       the code-32 centre has rows of its own (R9).
+     - Model at ss (bench model, row missing_code_yield): the self-test runs on every one of 1,000 dies
+       and a die that faults counts as failed; the bench prints the fraction that fault (MODEL_FAULT). The
+       comparator's offset bench runs in CI (offset_sigma), and the track-and-hold's error at the code-32
+       centre has rows of its own (R9).
    * - R4
      - Unit 32 split into two halves of two resistors each came out at 72.8 Ohm or more instead of
        58.6 Ohm, because the kit lumps 345.8 Ohm um / (W + 0.156 um) of head resistance into each
@@ -85,8 +87,10 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - serious (no margin on the SNDR row)
      - Design to 1.0 mV sigma (35.9 dB on the worst die), budget on the 99th-percentile die and include
        code-dependent static error.
-     - The model prints every die's SNDR and offset rms, and a model test forces sigma to 1.5 mV. Not built
-       yet.
+     - The model bench prints every die's SNDR and offset rms (row sndr, lowest of 100 at ss: MODEL_SNDR).
+       tests/test_model.py forces sigma to 1.5 mV with every other term zero: the lowest of 100 dies gives
+       35.4 dB, its offset pattern 2.42 mV rms (the plan's 2.33 mV on the 99th-percentile die), within
+       0.5 dB of quantisation and that pattern added in power.
    * - R7
      - A model bench holding both a whole-converter ramp and its own mismatch samples takes about
        48 minutes a corner, past the command's 30-minute default, and the circuit fault that moves a model
@@ -136,8 +140,11 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - serious (SNDR row reads high)
      - The model gets an error term fitted from a transistor track-and-hold run at ss with the 11.9 MHz
        sine (held error against input value, slope and previous sample), applied to each sample.
-     - The sine run is built (track_hold_sine, row th_residual, which prints every held error); the model's
-       term is not built yet (model_tracking_distortion in signoff/pending).
+     - The model bench runs the first 40 conversions of track_hold_sine at ss and fits the held error at
+       the fine decision, against the column source, to the input's slope, slope times distance from
+       mid-range, and the previous sample (adc_model/blocks.py); the model applies it to each sample of
+       the SNDR run. At ss it carries the column's 1.1 ns lag (a delay, no SNDR) and -45 mV per V and V/ns
+       of input-dependent lag, and leaves 0.1 mV rms unexplained.
    * - S2
      - valid was not defined. When the second self-test result is registered, ready rises while code still
        holds the test tap's 32, so a user who stores every code after ready takes that 32 as the first
@@ -146,7 +153,9 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - valid is high for one clock with each new code that comes from a column sample, and low during the
        self-test. The next hold edge comes three clocks after the code updates.
      - The staircase reads every code only where valid is high, so a shifted first pixel fails
-       codes_tt. The sequencer's own self-checking bench is not built yet.
+       codes_tt. The sequencer's Icarus testbench (sequencer_bench, rows sequencer_bench and
+       sequencer_reset) checks valid high for one clock with each column code and low through the
+       self-test: 0 failures, 0 unknown outputs; 22 altered copies of the RTL were each caught.
 
    * - R8
      - The column switch's gate fell on a current ramp, so the switch opened 1 to 3 ns after track fell,
@@ -202,8 +211,9 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - The flip-around stage removes the track-and-hold's static error, and the widened tap path brings
        the fine residue inside 0.3 mV.
      - th_static_error (worst of codes 0, 32 and 63, at most 1.2 mV): 0.29 mV at ss, 0.23 mV at tt,
-       0.16 mV at ff (schematic). Fine-bank run: 0.275 mV at ss (extracted). The agreement transitions
-       at the segment edges come with the model.
+       0.16 mV at ff (schematic). Fine-bank run: 0.275 mV at ss (extracted). The agreement bench
+       walks the segment edges T8 to T56 with T1 and T63 on the whole converter at every corner
+       (model_agreement, at most 0.15 LSB).
    * - R14
      - held_settling carried its own ladder, the loop benches their own cores and the offset bench a
        stand-in tap switch, so a drawn block would not reach those rows.
@@ -251,7 +261,9 @@ was built.
        register to 25 ns and the fine phases by 2.5 ns.
      - held_settling, own row held_coarse (held within 4 mV at the coarse strobe, ss): 2.17 mV on the
        schematic, 2.49 mV with the banks extracted (signoff run, R7). The staircase rows at every
-       corner. The model's coarse path is listed (model_coarse_recovery).
+       corner. The model's coarse path takes held at the coarse strobe from
+       held_settling's two steps (a constant and a share of the step from mid-range) and the coarse
+       comparator's mean offset from a bisection with the coarse phases (adc_model/blocks.py).
    * - F3
      - The output device has a gm/gds of about 4 near 0.1 V, so a 250 MHz amplifier reaches 56 to 61 dB
        of loop gain there, not 70 dB, and the finite-gain error at the code-0 centre is 0.3 to 0.6 mV.
@@ -285,7 +297,9 @@ was built.
      - minor (SNDR and yield budgets)
      - The model takes the held noise from .noise runs of the amplifier in both loops, labelled as an
        estimate.
-     - Not built yet: listed in signoff/pending (model_hold_noise).
+     - The model bench runs benches/hold_noise.sp (.noise across C_H in track and at held in hold) and
+       adds the root sum of squares less the kT/C of C_H, which the model adds itself: 0.22 mV rms at ss,
+       an estimate, against the hand estimate of 0.45 mV.
 
 Results of the review runs
 --------------------------

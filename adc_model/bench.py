@@ -1,0 +1,55 @@
+"""The model bench: block runs at signoff's corner with their own mismatch samples, then 1,000 dies and the SNDR of 100."""
+
+import argparse
+import sys
+
+from adc_measure import rawfile
+
+from . import blocks
+from .parameters import ParameterError, parameters_from_dict
+from .runs import sndr_run, yield_run
+
+# fixed seeds: mismatch samples of the block runs, dies of the yield run and of the SNDR run
+MISMATCH_SAMPLES = 10
+FIRST_MISMATCH_SEED = 1001
+YIELD_DIES = 1000
+YIELD_SEED = 1
+SNDR_DIES = 100
+SNDR_SEED = 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES)
+    arguments = parser.parse_args(argv)
+    try:
+        space = blocks.Workspace()
+        parameters, notes = blocks.nominal(space)
+        parameters, samples = blocks.with_mismatch(space, parameters, arguments.samples, FIRST_MISMATCH_SEED)
+        blocks.write(parameters, space.directory / "parameters.json")
+        model = parameters_from_dict(parameters)
+    except (blocks.BlockRunError, rawfile.RawFileError, ParameterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"parameters at {space.corner}: comparator offset {parameters['comparator']['offset_mean_mv']:.3f} mV mean, "
+          f"{parameters['comparator']['offset_sigma_mv']:.3f} mV sigma of {arguments.samples} samples; held error sigma "
+          f"{parameters['hold_sigma_mv']:.3f} mV; comparator noise {parameters['noise_mv_rms']:.3f} mV rms (estimate from .noise)")
+    for name, value in notes.items():
+        print(f"block run {name}: {value:.4g}")
+
+    dies = yield_run(model, YIELD_DIES, YIELD_SEED)
+    print(f"yield: {YIELD_DIES} dies, {dies.fault_pct:.1f}% fault at self-test, {dies.missing_code_pct:.1f}% with a missing code")
+    print(f"no_missing_code_pct = {dies.no_missing_code_pct:.2f}")
+    print(f"fault_pct = {dies.fault_pct:.2f}")
+
+    sine = sndr_run(model, SNDR_DIES, SNDR_SEED)
+    for index, (sndr, offset_rms, ready) in enumerate(zip(sine.die_sndr_db, sine.offset_rms_v, sine.self_test.ready)):
+        print(f"die {index}: sndr {sndr:.2f} dB, offset rms {1e3 * offset_rms:.3f} mV, self-test {'pass' if ready else 'fault'}")
+    print(f"lowest die: {sine.lowest_die}")
+    print(f"sndr_db = {sine.sndr_db:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,422 @@
+"""Block runs that give the model its parameters, on the netlists that signoff hands a command bench."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from adc_measure import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 0.6 / 64
+VREFL = 0.1
+MIDDLE_V = VREFL + 32 * LSB
+HOLD_CAPACITANCE_F = 0.5e-12
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\.include\s+(?:\.\./)?netlist/(\w+)\.spice\s*$", re.IGNORECASE)
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+def standard_cells(names):
+    """Subcircuits of the kit's sky130_fd_sc_hd SPICE library, by name."""
+    if not names:
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not library.is_file():
+        raise BlockRunError(f"{library} is missing")
+    blocks = dict(re.findall(r"^(?:\.subckt|\.SUBCKT)\s+(\S+)(.*?^\.ends)", library.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE))
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise BlockRunError(f"the standard cell library has no {', '.join(missing)}")
+    return "\n".join(f".subckt {name}{blocks[name]}" for name in names) + "\n"
+
+
+class Workspace:
+    """The run folder of a command bench, with signoff's header and netlist of the listed cells."""
+
+    def __init__(self, directory=None):
+        self.directory = Path(directory or os.environ.get("SIGNOFF_DIR") or ".").resolve()
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BlockRunError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run this through signoff")
+        self.header, self.netlist = Path(header), Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockRunError(f"{path} is missing")
+        self.cells = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        self.temperature_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        # supply currents that the block runs print, for the datasheet's power by block
+        self.currents_ma = {}
+
+    def level(self, block):
+        """A block above the listed cells, with $ROOT written out, since only signoff's own decks get it.
+
+        The standard cells that it uses and the listed cells do not are appended from the kit's library."""
+        target = self.directory / f"{block}.spice"
+        if not target.exists():
+            text = (ROOT / "netlist" / f"{block}.spice").read_text().replace("$ROOT", str(ROOT))
+            used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) - self.cells)
+            target.write_text(text + "\n" + standard_cells(used))
+            self.cells.update(used)
+        return target
+
+    def deck(self, name, text, seed=None):
+        """A bench deck with signoff's header and cells in place of its own includes.
+
+        With a seed the kit's mismatch section is switched on, one fixed seed a sample."""
+        title, _, body = text.partition("\n")
+        lines = [title, f".include {self.sample_header(seed) if seed is not None else self.header}", f".include {self.netlist}"]
+        for line in body.splitlines():
+            match = INCLUDE.match(line.strip())
+            if match:
+                if match.group(1) not in self.cells:
+                    lines.append(f".include {self.level(match.group(1))}")
+                continue
+            lines.append(line)
+        path = self.directory / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def sample_header(self, seed):
+        """signoff's header with the kit's mismatch switched on and a fixed seed of our own.
+
+        The switch is rewritten where the header sets it, since a second .param after the model files
+        leaves the first in force (every sample came out the same)."""
+        text = self.header.read_text()
+        switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+        seed_line = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.MULTILINE | re.IGNORECASE)
+        if not switch.search(text) or not seed_line.search(text):
+            raise BlockRunError(f"{self.header} sets no MC_MM_SWITCH or seed to replace")
+        path = self.directory / f"header_sample_{seed}.spice"
+        path.write_text(seed_line.sub(f".option seed={seed}", switch.sub(".param MC_MM_SWITCH=1", text)))
+        return path
+
+    def run(self, name, text, seed=None, minutes=20):
+        """Run a deck with ngspice in the run folder and return the figures that it prints."""
+        path = self.deck(name, text, seed)
+        log = self.directory / f"{name}.log"
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.directory, capture_output=True, text=True,
+                                    timeout=60 * minutes)
+        except subprocess.TimeoutExpired as error:
+            raise BlockRunError(f"{name}: ngspice ran past {minutes} minutes") from error
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient op failed|doAnalyses",
+                                               result.stdout + result.stderr, re.MULTILINE):
+            raise BlockRunError(f"{name}: ngspice failed, see {log}")
+        return figures_of(result.stdout)
+
+
+def figures_of(text):
+    """Lines 'name = number' that ngspice printed (meas, print, echo), by lower-case name."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, names, run):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BlockRunError(f"{run}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def bench_text(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+# ladder taps
+
+def ladder_taps(space):
+    text = bench_text("ladder").replace("print unit32_error_pct", "\n".join(
+        [f"print v(t{k})" for k in range(1, 64)] + ["print v(c32) v(vrefl) v(vrefh)", "print unit32_error_pct"]))
+    figures = space.run("ladder_taps", text)
+    space.currents_ma["ladder"] = figures.get("current_ma", math.nan)
+    names = ["v(vrefl)"] + [f"v(t{k})" for k in range(1, 64)] + ["v(vrefh)"]
+    taps = []
+    for name in names:
+        key = name.lower()
+        if key not in figures:
+            raise BlockRunError(f"ladder_taps: no value for {name}")
+        taps.append(figures[key])
+    return taps, figures["v(c32)"]
+
+
+# track-and-hold static error and its mismatch
+
+HOLD_LEVELS_V = (0.1046875, 0.4046875, 0.6953125)
+
+
+def hold_static(space, seed=None):
+    figures = space.run("hold_static" if seed is None else f"hold_static_{seed}", bench_text("track_hold_static"), seed)
+    low, middle, high, test = need(figures, ["low_error_mv", "column_error_mv", "high_error_mv", "test_error_mv"], "hold_static")
+    space.currents_ma["hold amplifier, bias and switch drivers"] = figures.get("supply_ma", math.nan)
+    return {"input_v": list(HOLD_LEVELS_V), "error_mv": [low, middle, high]}, test
+
+
+# comparator residual offset by bisection
+
+def comparator_offset(space, seed=None):
+    figures = space.run("comparator_offset" if seed is None else f"comparator_offset_{seed}", bench_text("comparator_offset"), seed)
+    return need(figures, ["offset_mv"], "comparator_offset")[0]
+
+
+# The same bisection with the coarse phases: on the tap until 17.5 ns, on held from 17.8 ns, strobe at
+# 22.5 ns. The multiplexer stays on, as the coarse bank's fixed tap, and the resolve run is left out.
+FINE_PHASES = {
+    "Vselect select 0 pulse(0 {vdd} 24.8n 100p 100p 15.1n 40n)": "Vselect select 0 {vdd}",
+    "Vaz_b az_b_source 0 pulse(0 {vdd} 32.5n 100p 100p 7.4n 40n)": "Vaz_b az_b_source 0 pulse(0 {vdd} 17.5n 100p 100p 22.4n 40n)",
+    "Vtap_on tap_on_source 0 pulse({vdd} 0 32.65n 100p 100p 7.25n 40n)": "Vtap_on tap_on_source 0 pulse({vdd} 0 17.65n 100p 100p 22.25n 40n)",
+    "Vheld_on held_on_source 0 pulse({vdd} 0 22.5n 100p 100p 10.2n 40n)": "Vheld_on held_on_source 0 pulse(0 {vdd} 17.8n 100p 100p 22.1n 40n)",
+    "Vstrobe strobe_source 0 pulse(0 {vdd} 37.5n 100p 100p 2.4n 40n)": "Vstrobe strobe_source 0 pulse(0 {vdd} 22.5n 100p 100p 17.4n 40n)",
+}
+
+
+def coarse_offset(space):
+    text = bench_text("comparator_offset")
+    for fine, coarse in FINE_PHASES.items():
+        if fine not in text:
+            raise BlockRunError(f"benches/comparator_offset.sp has no line {fine!r} to retime")
+        text = text.replace(fine, coarse)
+    start, end = text.find("* multiplexer turn-on"), text.find(".endc")
+    if start < 0 or end < start:
+        raise BlockRunError("benches/comparator_offset.sp has changed shape: no resolve run to leave out")
+    figures = space.run("coarse_offset", text[:start] + text[end:])
+    return need(figures, ["offset_mv"], "coarse_offset")[0]
+
+
+# held at the coarse strobe, from full-scale steps with both banks switching
+
+def held_settling(space, taps):
+    """The coarse terms, and the fine capacitors' kick on held at the fine strobe, from full-scale steps."""
+    figures = space.run("held_settling", bench_text("held_settling"), minutes=20)
+    up_strobe, up_fine, up_end, down_strobe, down_fine, down_end = need(
+        figures, ["up_strobe", "up_fine", "up_end", "down_strobe", "down_fine", "down_end"], "held_settling")
+    settling, lag_mv = coarse_terms(up_strobe, up_end, down_strobe, down_end)
+    return settling, lag_mv, kick_terms(taps, [(down_fine, down_end), (up_fine, up_end)])
+
+
+def kick_terms(taps, steps):
+    """Share of (mean tap - held) left on held at the fine strobe, at the mean tap of each step's segment.
+
+    The whole of what held lacks at the fine strobe is taken as kick, since the track-and-hold alone has
+    settled to 0.2 mV there (track_hold_sine, ss)."""
+    levels, shares = [], []
+    for fine_v, end_v in sorted(steps, key=lambda step: step[1]):
+        segment = min(max(int((end_v - VREFL) / LSB) // 8, 0), 7)
+        mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
+        if abs(mean_v - end_v) < LSB:
+            raise BlockRunError(f"held_settling ends at {end_v:.4f} V, too near its segment's mean tap for a kick share")
+        levels.append(mean_v)
+        shares.append((fine_v - end_v) / (mean_v - end_v))
+    return {"level_v": levels, "share": shares}
+
+
+def coarse_terms(up_strobe_v, up_end_v, down_strobe_v, down_end_v):
+    """lag = constant + settling (mid-range - held), through the rising and the falling step."""
+    up_lag_mv, down_lag_mv = 1e3 * (up_strobe_v - up_end_v), 1e3 * (down_strobe_v - down_end_v)
+    up_step_mv, down_step_mv = 1e3 * (MIDDLE_V - up_end_v), 1e3 * (MIDDLE_V - down_end_v)
+    if abs(up_step_mv - down_step_mv) < 1.0:
+        raise BlockRunError("held_settling's two steps end at the same level: no settling term to fit")
+    settling = (up_lag_mv - down_lag_mv) / (up_step_mv - down_step_mv)
+    return float(settling), float(up_lag_mv - settling * up_step_mv)
+
+
+# fine auto-zero residue: constant, self and common terms fitted over the measured conversions
+
+def fine_residue(space, taps):
+    text = bench_text("fine_residue")
+    listed = re.search(r"codes ([\d, ]+)", text.partition("\n")[0])
+    if not listed:
+        raise BlockRunError("benches/fine_residue.sp does not list its codes in its title")
+    codes = [int(code) for code in listed.group(1).split(",")]
+    figures = space.run("fine_residue", text, minutes=30)
+    values = [[need(figures, [f"residue_{index}_{line}_mv"], "fine_residue")[0] for line in range(9)]
+              for index in range(1, len(codes) + 1)]
+    return residue_terms(codes, taps, values)
+
+
+def residue_terms(codes, taps, values_mv):
+    """constant + self (held - own tap) + common (held - mean tap of the segment), fitted to each
+    capacitor's tap-side error (mV) at the code centres; also the rms of what the fit leaves."""
+    rows, measured = [], []
+    for code, errors in zip(codes, values_mv):
+        segment = min(code // 8, 7)
+        held = VREFL + (code + 0.5) * LSB
+        lines = taps[8 * segment: 8 * segment + 9]
+        if len(errors) != len(lines):
+            raise BlockRunError(f"code {code}: {len(errors)} residues for {len(lines)} fine lines")
+        for tap, error in zip(lines, errors):
+            rows.append([1.0, held - tap, held - float(np.mean(lines))])
+            measured.append(error)
+    rows, measured = np.array(rows), np.array(measured)
+    coefficients, *_ = np.linalg.lstsq(rows, measured, rcond=None)
+    constant_mv, self_mv_per_v, common_mv_per_v = coefficients
+    left = measured - rows @ coefficients
+    return {"constant_mv": float(constant_mv), "self": float(self_mv_per_v) * 1e-3, "common": float(common_mv_per_v) * 1e-3}, \
+        float(np.sqrt(np.mean(left ** 2)))
+
+
+# tracking: held error of a moving input against its slope and the previous sample
+
+# The first 40 conversions of the track-and-hold's sine run: enough for three coefficients, at a third of its time.
+SINE_FIRST_NS = 80.0
+SINE_SAMPLES = 40
+CONVERSION_NS = 40.0
+HOLD_EDGE_NS = 15.0
+FINE_STROBE_NS = 37.5
+SINE_STOP = ".tran 0.1n 5200n 0 0.2n"
+
+
+def tracking(space, hold_error):
+    text = bench_text("track_hold_sine")
+    if SINE_STOP not in text:
+        raise BlockRunError(f"benches/track_hold_sine.sp has no line {SINE_STOP!r} to shorten")
+    stop_ns = SINE_FIRST_NS + CONVERSION_NS * (SINE_SAMPLES + 1)
+    space.run("track_hold_sine", text.replace(SINE_STOP, f".tran 0.1n {stop_ns:.0f}n 0 0.2n"), minutes=20)
+    waves = rawfile.read(space.directory / "track_hold_sine.raw")
+    for name in ("time", "v(held)"):
+        if name not in waves:
+            raise BlockRunError(f"track_hold_sine.raw has no vector {name}")
+    time = waves["time"]
+    start_s = (SINE_FIRST_NS + CONVERSION_NS * np.arange(SINE_SAMPLES)) * 1e-9
+    if time[-1] < start_s[-1] + FINE_STROBE_NS * 1e-9:
+        raise BlockRunError("track_hold_sine stopped before its last sample")
+
+    # The error is taken against the column source, as the staircase's inputs are: the 2 kOhm column and
+    # whatever loads it belong to the converter.
+    source = re.search(r"^Vcolumn column 0 sin\(([\d.]+) ([\d.]+) ([\d.]+)meg\)", text, re.MULTILINE)
+    if not source:
+        raise BlockRunError("benches/track_hold_sine.sp has no sine source on the column to read")
+    centre_v, amplitude_v, frequency_hz = float(source.group(1)), float(source.group(2)), 1e6 * float(source.group(3))
+    hold_s = start_s + HOLD_EDGE_NS * 1e-9
+    angle = 2 * np.pi * frequency_hz * hold_s
+    sampled_v = centre_v + amplitude_v * np.sin(angle)
+    slope_v_per_ns = 1e-9 * 2 * np.pi * frequency_hz * amplitude_v * np.cos(angle)
+    held_v = np.interp(start_s + FINE_STROBE_NS * 1e-9, time, waves["v(held)"])
+
+    return tracking_terms(sampled_v, slope_v_per_ns, held_v, hold_error)
+
+
+def tracking_terms(sampled_v, slope_v_per_ns, held_v, hold_error):
+    """Held error beyond the static one, at the fine decision, fitted as constant + slope + value x slope
+    + previous sample. The constant is left out of the model, since the static error carries it."""
+    static_mv = np.interp(sampled_v, hold_error["input_v"], hold_error["error_mv"])
+    error_mv = 1e3 * (held_v - sampled_v) - static_mv
+    previous_mv = 1e3 * (sampled_v[:-1] - sampled_v[1:])
+    value_slope = (sampled_v[1:] - MIDDLE_V) * slope_v_per_ns[1:]
+    basis = np.column_stack([np.ones(len(previous_mv)), slope_v_per_ns[1:], value_slope, previous_mv])
+    (constant, slope, value_slope_mv, previous), *_ = np.linalg.lstsq(basis, error_mv[1:], rcond=None)
+    return {"previous": float(previous), "slope_mv_per_v_per_ns": float(slope),
+            "value_slope_mv_per_v2_per_ns": float(value_slope_mv)}, {"tracking_constant_mv": float(constant)}
+
+
+def noise(space):
+    figures = space.run("comparator_noise", bench_text("comparator_noise"), minutes=5)
+    space.currents_ma["one comparator in auto-zero"] = figures.get("comparator_ma", math.nan)
+    return need(figures, ["noise_mv"], "comparator_noise")[0]
+
+
+def hold_noise(space):
+    """The hold amplifier's part of the noise at held, without the kT/C of C_H that the model adds."""
+    figures = space.run("hold_noise", bench_text("hold_noise"), minutes=5)
+    track_mv, hold_mv = need(figures, ["track_noise_mv", "hold_noise_mv"], "hold_noise")
+    kt_over_c_mv = 1e3 * math.sqrt(1.380649e-23 * (space.temperature_c + 273.15) / HOLD_CAPACITANCE_F)
+    return math.sqrt(max(track_mv**2 + hold_mv**2 - kt_over_c_mv**2, 0.0))
+
+
+# parameters of one corner
+
+def nominal(space, with_tracking=True):
+    """The model's parameters from nominal block runs, with the mismatch sigmas still zero."""
+    taps, c32 = ladder_taps(space)
+    hold_error, test_error = hold_static(space)
+    residue, residue_fit_mv = fine_residue(space, taps)
+    parameters = {
+        "corner": space.corner,
+        "temperature_c": space.temperature_c,
+        "vrefl": VREFL,
+        "lsb_v": LSB,
+        "taps_v": taps,
+        "c32_v": c32,
+        "hold_capacitance_f": HOLD_CAPACITANCE_F,
+        "hold_error": hold_error,
+        "test_path_error_mv": test_error,
+        "hold_sigma_mv": 0.0,
+        "tracking": {"previous": 0.0, "slope_mv_per_v_per_ns": 0.0, "value_slope_mv_per_v2_per_ns": 0.0},
+        "coarse_settling": 0.0,
+        "coarse_lag_mv": 0.0,
+        "comparator": {"offset_mean_mv": comparator_offset(space), "coarse_offset_mean_mv": coarse_offset(space), "offset_sigma_mv": 0.0},
+        "fine_residue": residue,
+        "fine_kick": None,
+        "noise_mv_rms": noise(space),
+        "hold_noise_mv_rms": hold_noise(space),
+        "noise_is_estimate": True,
+    }
+    notes = {"residue_fit_rms_mv": residue_fit_mv}
+    parameters["coarse_settling"], parameters["coarse_lag_mv"], parameters["fine_kick"] = held_settling(space, taps)
+    if with_tracking:
+        parameters["tracking"], tracking_notes = tracking(space, hold_error)
+        notes.update(tracking_notes)
+    return parameters, notes
+
+
+def sigma(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.std(values, ddof=1))
+
+
+def with_mismatch(space, parameters, samples, first_seed):
+    """Mismatch sigmas of the comparator's offset and the held error from the kit's mismatch section."""
+    offsets, held = [], []
+    for seed in range(first_seed, first_seed + samples):
+        offsets.append(comparator_offset(space, seed))
+        held.append(hold_static(space, seed)[0]["error_mv"][1])
+    parameters = dict(parameters)
+    parameters["comparator"] = dict(parameters["comparator"], offset_sigma_mv=sigma(offsets))
+    parameters["hold_sigma_mv"] = sigma(held)
+    return parameters, {"offset_samples_mv": offsets, "held_samples_mv": held}
+
+
+def write(parameters, path):
+    Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
+    return Path(path)
+
+
+def main(argv=None):
+    """Nominal parameters of the corner that signoff sets, written as JSON (for runs by hand)."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--out", default="parameters.json")
+    parser.add_argument("--samples", type=int, default=0)
+    arguments = parser.parse_args(argv)
+    try:
+        space = Workspace()
+        parameters, notes = nominal(space)
+        if arguments.samples:
+            parameters, more = with_mismatch(space, parameters, arguments.samples, 1001)
+            notes.update(more)
+    except (BlockRunError, rawfile.RawFileError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    write(parameters, space.directory / arguments.out)
+    for name, value in notes.items():
+        print(f"note {name}: {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

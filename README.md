@@ -38,6 +38,14 @@ Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_b
 | Held output error 12 ns after the hold edge | 1.5 mV | 0.85 mV | held_settling, ss, extracted banks |
 | Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 65.0 deg at ff (69.6 tt, 76.0 ss) | buffer_loop, extracted banks |
 | Preamplifier phase margin in auto-zero, four loads | 60 deg | 63.8 deg at ss (75.1 tt, 80.5 ff) | autozero_loop, extracted comparator |
+| Model against transistors, largest transition difference | 0.15 LSB | AGREE_ROW | model_agreement, extracted |
+| No missing code and self-test passed, of 1,000 dies, ss | 99% | YIELD_ROW | model, ss, block runs on the extracted netlists |
+| SNDR after start-up, 11.896 MHz, lowest of 100 dies, ss | 34 dB | SNDR_ROW | model, ss, block runs on the extracted netlists |
+| Sequencer testbench failures | 0 | 0 | sequencer_bench, RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | sequencer_bench, RTL in Icarus |
+| Routed sequencer violations (DRC, antenna, unrouted nets) | 0 | 0 | sequencer_flow, stock OpenROAD flow on sky130hd |
+| Routed sequencer worst setup slack, slow and fast corners, 5% derate | 0 ns | SETUP_ROW | sequencer_flow |
+| Routed sequencer worst hold slack, slow and fast corners, 5% derate | 0 ns | HOLD_ROW | sequencer_flow |
 | Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong (ready 0.659 us) | staircase_30msps, tt, extracted |
 | Stretch: residual offset sigma | 1.0 mV | 0.50 mV | comparator_offset, ss, extracted comparator |
 | Own: segment decoder and encoder, 88 vectors | 0 wrong | 0 wrong at tt, ss and ff | logic_decode, schematic |
@@ -50,13 +58,23 @@ Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_b
 | Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.029 mV at ff (0.017 to 0.029) | held_settling, extracted banks |
 | Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator (Magic's netlist as it is, fingers not joined) |
 
-The model rows (agreement, missing-code yield, SNDR) and the sequencer's bench and flow rows are not built yet; they stand in signoff/pending, which CI prints with the other open items.
+Every row of the specification is met. signoff/pending holds the two crossing cases that three recorded attempts did not close and finds in the shared plan and tool notes that the project cannot edit. The datasheet (doc/datasheet.md, `make datasheet`) has the same rows with their margins, the power by block, the model's plots and the self-test's coverage.
 
 The drawn blocks pass DRC in KLayout and Magic, LVS and a capacitance-only extraction (`make layout`, signoff/fine_bank.toml): the comparator is 1,540.5 um2 and the fine bank, nine comparators with a dummy at each end, 16,946 um2 (signoff's area figures).
 
 ![Fine bank: nine comparators between two dummies, with the held, bias and phase rails along the bottom and top](doc/fine_bank.png)
 
 Crossings of the ranges (ss and ff at 1.7 V and 70 C, ss with low passives at -10 C, ff with high passives at 1.9 V and 70 C) are run by `make crossings` outside CI; their results and the two rows that they miss are in doc/design_review.rst (R5) and signoff/pending.
+
+## Model, sequencer testbench and flow
+
+The behavioural model (adc_model/) follows the circuit: each fine threshold is its ladder tap plus the comparator's residual offset and the fine auto-zero residue, compared with held, which carries the track-and-hold's static error, its tracking error for a moving input, the kick of the fine capacitors landing on it, kT/C and the hold amplifier's noise; the coarse bank sees held as it stands at the coarse strobe. The segment register, the encoder's gates with their overrange and clamp, and the self-test are modelled gate by gate. Comparator noise (0.50 mV rms at ss) and the hold amplifier's noise (0.22 mV rms at held) are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Every parameter comes from block runs that the bench itself makes at signoff's corner, on the same extracted comparator and fine bank as the other benches (adc_model/blocks.py): the ladder's operating point, the comparator's offset by bisection with the fine and with the coarse phases, the track-and-hold's static error and a sine run, held_settling, the fine-residue and noise decks. The model bench (row missing_code_yield and sndr, ss) adds ten fixed-seed mismatch samples of the comparator and the track-and-hold for the sigmas, then runs 1,000 dies and the SNDR of 100 dies. The agreement bench (model_agreement, every corner) runs the whole converter from enable in ngspice's pipe mode, stops in the hold phase of each conversion, and walks each of T1, T8, T16, T24, T32, T40, T48, T56 and T63 from the model's level in 0.05 LSB steps until its code flips, so that one start-up serves nine transitions and a transition near the model costs two conversions.
+
+The sequencer has a self-checking testbench in Icarus (benches/sequencer_tb.sv) with a reference model of every output at each clock edge: start-up through the bias wait, the first auto-zero and the self-test, two 32s in a row against one, fault after 24 conversions, enable falling mid-conversion, valid, and every phase in its half period, with a count of unknown outputs after reset. flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130hd at 200 MHz with both clock edges, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate, and reads DRC, antenna and unrouted-net counts and each corner's slack with the routed parasitics.
+
+Planted faults, each a patch that CI applies to a copy: the hold amplifier's feedback dummy switched with S_fb (caught by th_column_error), the self-test switch's NMOS on the column switch's drive (caught by the model's sndr row), the self-test's conversion limit one late (caught by sequencer_bench), and an open in the drawn fine bank (caught by LVS in signoff/fine_bank.toml).
 
 ## Ports
 
@@ -84,21 +102,34 @@ The column is sampled during the first three clocks of each conversion, and the 
 | netlist/ | one block a file, hand-written SPICE subcircuits (the ladder and the tap multiplexer are generated by tools/) |
 | rtl/ | the sequencer in SystemVerilog and its d_cosim wrapper |
 | layout/ | the gdstk script that draws the comparator, its dummy and the fine bank, the Magic device list it uses, the script that joins the fingers of Magic's extraction for the benches, and the picture's script |
-| benches/ | plain ngspice decks, one a bench; crossings.toml holds the crossing corners |
-| adc_measure/ | Python measurement of the benches (raw files, code counting, sine fit) |
-| tools/ | generators of the gm/ID tables, the ladder, the multiplexer and the long decks |
+| benches/ | plain ngspice decks, one a bench, the sequencer's Icarus testbench and its script; crossings.toml holds the crossing corners |
+| adc_measure/ | Python measurement of the benches (raw files, code counting, sine fit, the converter's deck) |
+| adc_model/ | the behavioural model, its block runs and the model and agreement benches |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| tools/ | generators of the gm/ID tables, the ladder, the multiplexer, the long decks and the datasheet |
 | tables/ | gm/ID tables of nfet_01v8 and pfet_01v8 at tt (generated by tools/gmid_tables.py) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | front-end design, design review, design notes and the layout picture |
-| tests/ | pytest cases of the measurement code and of the finger joining, test inputs (tests/cases) and planted faults (tests/faults) |
+| doc/ | datasheet (generated from its template), front-end design, design review, design notes and the pictures |
+| tests/ | pytest cases of the measurement code, the model and its block runs, the finger joining and the sequencer bench's parser, test inputs (tests/cases) and planted faults (tests/faults) |
 
 ## Running it
 
-The project needs ngspice with d_cosim, Verilator, g++, Magic, KLayout, Python 3 with numpy, scipy, pytest and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs ngspice with d_cosim, Verilator, g++, Icarus Verilog, Magic, KLayout, the OpenROAD flow scripts (ORFS) in `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 On a fresh machine these two commands do all the set-up:
 
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does (6,293 s and 209 CPU-minutes, doc/design_review.rst R7). Other targets: `make layout` draws the comparator and the fine bank, renders doc/fine_bank.png and runs signoff/fine_bank.toml; `make crossings` (use `make -j 4 crossings`) runs the crossing corners; `make fine_bank_run` and `make ladder_run` make the review runs of doc/design_review.rst; `make tables` regenerates the gm/ID tables.
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time (CI_RECORD). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make tables` | the gm/ID tables |
+| `make typical` | the staircase at tt (the main job) |
+| `make layout` | draws the comparator and the fine bank, renders doc/fine_bank.png and runs signoff/fine_bank.toml |
+| `make model` | the model bench at CORNER (default ss): block runs, 1,000 dies and the SNDR of 100, in build/model/CORNER |
+| `make sndr CORNER=ss` | the same run, then every die's SNDR and offset rms and the lowest of 100 |
+| `make datasheet` | doc/datasheet.md and its plots, from the last `make test` and the model at ss |
+| `make crossings` | the crossing corners (use `make -j 4 crossings`) |
+| `make fine_bank_run`, `make ladder_run` | the review runs of doc/design_review.rst |

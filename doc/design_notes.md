@@ -105,3 +105,17 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **held rang on the extracted bank.** The first landing of the drawn bank failed held_settling in CI: 2.64 mV at 27 ns at ss against 1.5 mV, where the schematic gives 0.61 mV. The held rail ran next to the held_on rail along the whole bank and took 24 fF from it, so the fine held switches' edge at 22.5 ns kicked held by 21 mV instead of 5 mV, and it was still ringing at 27 ns. The held rail now lies at the cell's edge with the vss rail between it and the phase rails: 0.8 fF from held_on, 0.86 mV at 27 ns (held_settling, ss, extracted).
 
 **Kit cells without rails.** The kit's GDS of inv_1, inv_2 and nor2_1 has no drawn metal 1 rails, only contacts and pin shapes, so the script draws the rails over them.
+
+## Model
+
+**Every mismatch sample the same.** The model bench's first comparator offsets came out identical in all ten samples (sigma 1e-16 mV at ss). The deck set `.param MC_MM_SWITCH=1` after signoff's header, but the header already sets it to 0 ahead of the kit's model files, and the first value stayed in force. adc_model/blocks.py now writes a copy of the header for each sample with the switch rewritten in place and the sample's own seed (10 samples at ss: 0.42 mV sigma of the fine comparator's residual offset, 0.07 mV of the held error).
+
+**A node read as the vector of the same name.** In pipe mode the agreement bench read valid with `meas tran valid find v(valid)`. From the second read on, v(valid) named the scalar vector left by the first meas, and the read failed as "out of interval" at 967.5 ns. Every meas of the bench now has a name that no node has (read_valid, read_bit0 and so on).
+
+**Tracking fitted against the loaded column.** The first tracking fit took the held error against v(vin), the column node behind its 2 kOhm. Under the planted test-switch fault that node itself moved towards mid-range, so the fit found almost no error, absorbed the static table's compression into its previous-sample term, and the model gave 36.8 dB where the block runs showed the range squeezed to a third. The error is now taken against the column source, as the staircase's inputs are, and the same fault gives 28.2 dB and no good die. The nominal fit now carries the column's 1.1 ns lag as its slope term (-1,127 mV per V/ns at ss), which delays the sine and costs no SNDR.
+
+**Coarse lag not a share of the previous sample.** Held at the coarse strobe (22.5 ns) left 4.9 mV rms unexplained when fitted against the step from the previous sample in the sine run. In the flip-around stage held rests at the amplifier's reference in track, so every hold phase steps it from mid-range to the sample, not from the previous sample. The coarse term is now a constant plus a share of the step from mid-range, taken from held_settling's two full-scale steps with both banks switching.
+
+**Fixed brackets too dear.** Four inputs 0.05 LSB apart around nine transitions meant 36 conversions after the 0.885 us start-up, about 19 CPU-minutes a corner at 27 s a conversion (1,285 ns of the converter took 447 CPU-seconds against 178 for the first 885 ns, tt), or 58 minutes for three corners. The agreement bench now drives ngspice in pipe mode: it stops in the hold phase of each conversion, reads the codes already out, and steps each transition's input 0.05 LSB at a time from the model's level until the code flips, two transitions taking turns because a code appears one conversion after its sample. A transition within 0.05 LSB of the model costs two conversions.
+
+**Segment edges off by 0.175 LSB at ss.** The first agreement run at ss put T48 0.175 LSB above the model and T40, T56 and T63 0.075 LSB above, with T24 0.075 LSB below, while tt and ff agreed within 0.075 and 0.025 LSB. The comparator's residual offset hardly moves with the tap (0.91 to 1.03 mV from T8 to T56, bisection at ss), so it was not the offset. held_settling showed held still 1.35 mV short of its final value at the fine strobe after the step to 0.7 V, and 0.14 mV over it after the step to 0.1 V: the nine fine capacitors land on held 4.7 ns before the strobe and kick it towards the mean of their taps, and the hold amplifier pulls back more slowly when it must source current. Near a segment edge at ss the coarse bank, still seeing held short of its value, picks the lower segment, whose mean tap lies 4 LSB below held, so the kick lowers held and the transition rises. The model now has that kick, as a share of (mean tap - held) at each segment's mean tap, interpolated between the two steps of held_settling (3.6% at the top and 0.4% at the bottom at ss), and the coarse terms from the same run. Applied to the same transistor transitions, the largest difference at ss fell to 0.072 LSB.
