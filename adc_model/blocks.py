@@ -200,29 +200,18 @@ def coarse_offset(space):
 
 # held at the coarse strobe, from full-scale steps with both banks switching
 
+# held_settling's column steps to these levels (0.1 V, 0.7 V, 0.1 V and 0.4 V in four conversions)
+SETTLING_TARGETS_V = {"down": 0.1, "up": 0.7}
+
+
 def held_settling(space, taps):
     """The coarse terms, and the fine capacitors' kick on held at the fine strobe, from full-scale steps."""
     figures = space.run("held_settling", bench_text("held_settling"), minutes=20)
     up_strobe, up_fine, up_end, down_strobe, down_fine, down_end = need(
         figures, ["up_strobe", "up_fine", "up_end", "down_strobe", "down_fine", "down_end"], "held_settling")
     settling, lag_mv = coarse_terms(up_strobe, up_end, down_strobe, down_end)
-    return settling, lag_mv, kick_terms(taps, [(down_fine, down_end), (up_fine, up_end)])
-
-
-def kick_terms(taps, steps):
-    """Share of (mean tap - held) left on held at the fine strobe, at the mean tap of each step's segment.
-
-    The whole of what held lacks at the fine strobe is taken as kick, since the track-and-hold alone has
-    settled to 0.2 mV there (track_hold_sine, ss)."""
-    levels, shares = [], []
-    for fine_v, end_v in sorted(steps, key=lambda step: step[1]):
-        segment = min(max(int((end_v - VREFL) / LSB) // 8, 0), 7)
-        mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
-        if abs(mean_v - end_v) < LSB:
-            raise BlockRunError(f"held_settling ends at {end_v:.4f} V, too near its segment's mean tap for a kick share")
-        levels.append(mean_v)
-        shares.append((fine_v - end_v) / (mean_v - end_v))
-    return {"level_v": levels, "share": shares}
+    steps = [(SETTLING_TARGETS_V["down"], down_fine, down_end), (SETTLING_TARGETS_V["up"], up_fine, up_end)]
+    return settling, lag_mv, kick_terms(taps, steps)
 
 
 def coarse_terms(up_strobe_v, up_end_v, down_strobe_v, down_end_v):
@@ -233,6 +222,23 @@ def coarse_terms(up_strobe_v, up_end_v, down_strobe_v, down_end_v):
         raise BlockRunError("held_settling's two steps end at the same level: no settling term to fit")
     settling = (up_lag_mv - down_lag_mv) / (up_step_mv - down_step_mv)
     return float(settling), float(up_lag_mv - settling * up_step_mv)
+
+
+def kick_terms(taps, steps):
+    """Share of (mean tap - held) left on held at the fine strobe, at the mean tap of each step's segment.
+
+    Each step is (target input, held at the fine strobe, held at the end), and its segment is the
+    target's. The whole of what held lacks at the fine strobe is taken as kick, since the track-and-hold
+    alone has settled to 0.2 mV there (track_hold_sine, ss)."""
+    levels, shares = [], []
+    for target_v, fine_v, end_v in sorted(steps):
+        segment = min(max(int((target_v - VREFL) / LSB) // 8, 0), 7)
+        mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
+        if abs(mean_v - end_v) < LSB:
+            raise BlockRunError(f"held_settling ends at {end_v:.4f} V, too near its segment's mean tap for a kick share")
+        levels.append(mean_v)
+        shares.append((fine_v - end_v) / (mean_v - end_v))
+    return {"level_v": levels, "share": shares}
 
 
 # fine auto-zero residue: constant, self and common terms fitted over the measured conversions

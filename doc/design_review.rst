@@ -55,7 +55,7 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        systematic at T32 and T33. The model runs the self-test on every die and counts a die that faults
        as a failed die.
      - Model at ss (bench model, row missing_code_yield): the self-test runs on every one of 1,000 dies
-       and a die that faults counts as failed; the bench prints the fraction that fault (MODEL_FAULT). The
+       and a die that faults counts as failed; the bench prints the fraction that fault (0.0% of 1,000 dies at ss, and 100% with no missing code). The
        comparator's offset bench runs in CI (offset_sigma), and the track-and-hold's error at the code-32
        centre has rows of its own (R9).
    * - R4
@@ -87,7 +87,7 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - serious (no margin on the SNDR row)
      - Design to 1.0 mV sigma (35.9 dB on the worst die), budget on the 99th-percentile die and include
        code-dependent static error.
-     - The model bench prints every die's SNDR and offset rms (row sndr, lowest of 100 at ss: MODEL_SNDR).
+     - The model bench prints every die's SNDR and offset rms (row sndr, lowest of 100 at ss: 36.96 dB, median 37.31 dB, offset rms of the lowest die printed with it).
        tests/test_model.py forces sigma to 1.5 mV with every other term zero: the lowest of 100 dies gives
        35.4 dB, its offset pattern 2.42 mV rms (the plan's 2.33 mV on the 99th-percentile die), within
        0.5 dB of quantisation and that pattern added in power.
@@ -132,6 +132,16 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        2.4 minutes, and about 5 minutes of builds, pytest and signoff/fine_bank.toml. This meets the
        160 CPU-minute target with 2.6 minutes to spare, and a 2-core machine has about 40 of its 120
        minutes left for the model's runs.
+       With the model, its agreement bench and the sequencer's testbench and flow, the plan's fixed
+       brackets (four inputs around each of nine transitions) would have cost about 58 CPU-minutes for the
+       three corners, so the agreement bench walks each transition from the model's level in ngspice's
+       pipe mode instead (doc/design_notes.md, Model): 9 to 11 minutes a corner, of which about 1.5
+       are its block runs. The model bench at ss takes about 6 minutes and runs again for its planted
+       fault; the flow 2 minutes on one thread. ``.ci/run`` on a clean clone of 3b6a43f on 8 cores: wall
+       1,464 s, CPU 159.6 minutes (user 9,497 s, system 77 s), every row met (spec 24 of 24), but the
+       faults check failed and CI stopped before signoff/fine_bank.toml, because the planted test-switch
+       fault squeezed held_settling's top step to 0.51 V and the kick fit refused it; the fit now takes each step's segment from its target, and
+       the faulted copy gives 28.15 dB (model bench at ss, run outside CI). CI_FINAL
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

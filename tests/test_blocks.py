@@ -126,12 +126,19 @@ def test_tracking_terms_recover_a_known_error():
 @pytest.mark.parametrize("order", [1, -1])
 def test_kick_terms_by_segment_mean(order):
     # held 1.35 mV short of 0.7 V at the fine strobe, with segment 7's mean tap 37.5 mV below it
-    steps = [(0.1001, 0.1), (0.69865, 0.7)][::order]
+    steps = [(0.1, 0.1001, 0.1), (0.7, 0.69865, 0.7)][::order]
     terms = blocks.kick_terms(TAPS, steps)
     assert terms["level_v"] == pytest.approx([0.1 + 4 * LSB, 0.1 + 60 * LSB])
     assert terms["share"] == pytest.approx([0.1 / 37.5, 1.35 / 37.5])
 
 
+def test_kick_terms_take_the_segment_of_the_target():
+    # held squeezed to 0.51 V on the way to 0.7 V still takes segment 7's taps
+    terms = blocks.kick_terms(TAPS, [(0.7, 0.509, 0.51)])
+    assert terms["level_v"] == pytest.approx([0.1 + 60 * LSB])
+    assert terms["share"] == pytest.approx([-1.0 / (0.1 + 60 * LSB - 0.51) * 1e-3])
+
+
 def test_kick_terms_need_held_away_from_the_mean_tap():
     with pytest.raises(blocks.BlockRunError, match="mean tap"):
-        blocks.kick_terms(TAPS, [(0.4, 0.1 + 4 * LSB)])
+        blocks.kick_terms(TAPS, [(0.1, 0.4, 0.1 + 4 * LSB)])

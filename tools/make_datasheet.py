@@ -77,12 +77,31 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def made_by(row, netlist):
+def drawn_benches(config):
+    """Benches that hold a drawn cell, itself or through a level above it, and so simulate its extraction."""
+    data = tomllib.loads(need(config).read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    if "layout" in data.get("library", {}):
+        drawn |= set(data["library"].get("cells", []))
+    above = {"coarse_bank": "comparator", "subranging_adc": "fine_bank"}
+    holding = set()
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if "deck" in bench:
+            cells = re.findall(r"netlist/(\w+)\.spice", (ROOT / bench["deck"]).read_text())
+        if any(cell in drawn or above.get(cell) in drawn for cell in cells):
+            holding.add(bench["name"])
+    return holding
+
+
+def made_by(row, extracted):
     bench = row["figure"].split(".")[0]
+    netlist = "extracted comparator and fine bank" if bench in extracted else "schematic"
     if bench == "model":
-        return "model, block runs at ss on the extracted comparator and fine bank"
+        return f"model, block runs at ss, {netlist}"
     if bench == "model_agreement":
-        return "model against the whole converter, extracted comparator and fine bank"
+        return f"model against the whole converter, {netlist}"
     if bench == "sequencer_bench":
         return "RTL in Icarus"
     if bench == "sequencer_flow":
@@ -92,6 +111,7 @@ def made_by(row, netlist):
 
 def result_rows(config, name):
     values = values_of(name)
+    extracted = drawn_benches(config)
     lines = []
     for row in rows_of(config):
         found = values.get(row["name"])
@@ -99,9 +119,9 @@ def result_rows(config, name):
         if not found:
             lines.append(f"| {about} | {limit_text(row)} {row.get('unit', '')} | not measured | | |")
             continue
-        value, where, netlist = min(found, key=lambda item: margin(row, item[0]))
+        value, where, _ = min(found, key=lambda item: margin(row, item[0]))
         lines.append(f"| {about} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')} at {where} "
-                     f"| {margin(row, value):+.4g} | {made_by(row, netlist)} |")
+                     f"| {margin(row, value):+.4g} | {made_by(row, extracted)} |")
     return lines
 
 
@@ -133,17 +153,17 @@ def power_rows():
             raise MissingResult(f"the agreement's tt log has no block current of the {name}")
     vdd = 1.8
     total_mw = staircase["analog_power_mw"]
-    ladder_mw = 0.6 * currents["ladder"]
-    hold_mw = vdd * currents["hold amplifier, bias and switch drivers"]
-    comparators_mw = 16 * vdd * currents["one comparator in auto-zero"]
-    rest_mw = total_mw - ladder_mw - hold_mw - comparators_mw
-    return [
-        f"| Ladder (0.6 V across it) | {ladder_mw:.2f} |",
-        f"| Hold amplifier, bias and switch drivers | {hold_mw:.2f} |",
-        f"| Sixteen comparators, preamplifiers and second stages | {comparators_mw:.2f} |",
-        f"| Latches, phase drivers and multiplexer switching (the rest) | {rest_mw:.2f} |",
-        f"| Analog total at 25 MS/s | {total_mw:.2f} |",
+    parts = [
+        ("Ladder (0.6 V across it)", 0.6 * currents["ladder"]),
+        ("Hold amplifier, bias block and switch drivers, static (track_hold_static's supply)",
+         vdd * currents["hold amplifier, bias and switch drivers"]),
+        ("Sixteen comparators, each static in auto-zero (comparator_noise's operating point)",
+         16 * vdd * currents["one comparator in auto-zero"]),
     ]
+    rows = [f"| {name} | {mw:.2f} |" for name, mw in parts]
+    rows.append(f"| Sum of the parts above | {sum(mw for _, mw in parts):.2f} |")
+    rows.append(f"| Whole converter converting at 25 MS/s (staircase) | {total_mw:.2f} |")
+    return rows
 
 
 # the diagram and the pins, taken from the README so that they are written once
@@ -179,7 +199,7 @@ def transfer_plot(model, out):
     upper.set_xlim(90, 710)
     upper.set_xlabel("input (mV)")
     upper.set_ylabel("code")
-    upper.set_title(f"Transfer and DNL, lowest of 1,000 dies at ss (die {die}), model")
+    upper.set_title(f"Die {die} of 1,000 at ss, the closest to a missing code, model", fontsize=10)
     lower.bar(np.arange(1, 63), dnl, width=0.8)
     lower.set_xlabel("code")
     lower.set_ylabel("DNL (LSB)")
@@ -203,7 +223,7 @@ def spectrum_plot(model, out):
     axes.set_ylim(-110, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dB to the signal")
-    axes.set_title(f"Lowest of 100 dies at ss (die {die}), 11.896 MHz: SNDR {run.sndr_db:.1f} dB, model")
+    axes.set_title(f"11.896 MHz, lowest of 100 dies at ss (die {die}): SNDR {run.sndr_db:.1f} dB, model", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)

@@ -26,26 +26,26 @@ The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold 
 
 ## Results
 
-Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (signoff/adc.toml run on 2026-12-24: SIGNOFF OPEN, with every open item on the pending list; signoff/fine_bank.toml run on 2026-12-23: SIGNOFF PASS), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners, the worst is shown and the others follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (both run by `.ci/run` on 2026-12-24; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners, the worst is shown and the others follow in brackets.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
 | Codes correct, 64 code centres at 25 MS/s, tt | 0 wrong | 0 wrong | staircase, tt, extracted |
 | Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase, extracted |
 | Enable to ready | 2 us | 0.793 us at ss (0.793 at tt and ff) | staircase, extracted |
-| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 4.77 mW (4.35 at ss, 5.21 at ff) | staircase, tt, extracted |
+| Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 4.77 mW | staircase, tt, extracted |
 | Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.50 mV | comparator_offset, ss, extracted comparator |
 | Held output error 12 ns after the hold edge | 1.5 mV | 0.85 mV | held_settling, ss, extracted banks |
 | Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 65.0 deg at ff (69.6 tt, 76.0 ss) | buffer_loop, extracted banks |
 | Preamplifier phase margin in auto-zero, four loads | 60 deg | 63.8 deg at ss (75.1 tt, 80.5 ff) | autozero_loop, extracted comparator |
-| Model against transistors, largest transition difference | 0.15 LSB | AGREE_ROW | model_agreement, extracted |
-| No missing code and self-test passed, of 1,000 dies, ss | 99% | YIELD_ROW | model, ss, block runs on the extracted netlists |
-| SNDR after start-up, 11.896 MHz, lowest of 100 dies, ss | 34 dB | SNDR_ROW | model, ss, block runs on the extracted netlists |
+| Model against transistors, largest transition difference | 0.15 LSB | 0.075 LSB at tt, ss and ff (nine transitions each) | model_agreement, extracted |
+| No missing code and self-test passed, of 1,000 dies, ss | 99% | 100% (no die faults at self-test) | model, ss, block runs on the extracted netlists |
+| SNDR after start-up, 11.896 MHz, lowest of 100 dies, ss | 34 dB | 36.96 dB (median 37.31 dB) | model, ss, block runs on the extracted netlists |
 | Sequencer testbench failures | 0 | 0 | sequencer_bench, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | sequencer_bench, RTL in Icarus |
 | Routed sequencer violations (DRC, antenna, unrouted nets) | 0 | 0 | sequencer_flow, stock OpenROAD flow on sky130hd |
-| Routed sequencer worst setup slack, slow and fast corners, 5% derate | 0 ns | SETUP_ROW | sequencer_flow |
-| Routed sequencer worst hold slack, slow and fast corners, 5% derate | 0 ns | HOLD_ROW | sequencer_flow |
+| Routed sequencer worst setup slack, slow and fast corners, 5% derate | 0 ns | 0.144 ns at the slow corner (1.42 ns fast) | sequencer_flow |
+| Routed sequencer worst hold slack, slow and fast corners, 5% derate | 0 ns | 0.208 ns at the fast corner (0.326 ns slow) | sequencer_flow |
 | Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong (ready 0.659 us) | staircase_30msps, tt, extracted |
 | Stretch: residual offset sigma | 1.0 mV | 0.50 mV | comparator_offset, ss, extracted comparator |
 | Own: segment decoder and encoder, 88 vectors | 0 wrong | 0 wrong at tt, ss and ff | logic_decode, schematic |
@@ -55,7 +55,7 @@ Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_b
 | Own: column path against the self-test path | within 0.3 mV | 0.017 mV at tt (-0.005 to 0.017) | track_hold_static, schematic |
 | Own: worst track-and-hold error at codes 0, 32 and 63 | 1.2 mV | 0.294 mV at ss (0.156 to 0.294) | track_hold_static, schematic |
 | Own: held at the coarse strobe after a full-scale step | 4 mV | 2.49 mV | held_settling, ss, extracted banks |
-| Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.029 mV at ff (0.017 to 0.029) | held_settling, extracted banks |
+| Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.030 mV at ff (0.017 to 0.030) | held_settling, extracted banks |
 | Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator (Magic's netlist as it is, fingers not joined) |
 
 Every row of the specification is met. signoff/pending holds the two crossing cases that three recorded attempts did not close and finds in the shared plan and tool notes that the project cannot edit. The datasheet (doc/datasheet.md, `make datasheet`) has the same rows with their margins, the power by block, the model's plots and the self-test's coverage.

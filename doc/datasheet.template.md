@@ -51,7 +51,7 @@ The drawn comparator alone (`signoff run signoff/fine_bank.toml`):
 
 The drawn comparator is {comparator_area:,.1f} um2 and the fine bank, nine comparators with a dummy at each end, {fine_bank_area:,.1f} um2 (signoff's figures for the layout of `make layout`).
 
-Power at 25 MS/s at the typical corner, from the staircase (the whole) and from the block runs of the agreement bench at tt (the parts; the comparator's current is taken in auto-zero):
+Power at the typical corner. The whole comes from the staircase, converting at 25 MS/s. The parts come from the block runs of the agreement bench at tt, each in a static state, so they do not add up to the whole exactly: a comparator in auto-zero draws more than it does on average over a conversion, and the bias block is counted with the hold amplifier.
 
 | Block | mW |
 |---|---|
