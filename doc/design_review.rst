@@ -141,7 +141,12 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        1,464 s, CPU 159.6 minutes (user 9,497 s, system 77 s), every row met (spec 24 of 24), but the
        faults check failed and CI stopped before signoff/fine_bank.toml, because the planted test-switch
        fault squeezed held_settling's top step to 0.51 V and the kick fit refused it; the fit now takes each step's segment from its target, and
-       the faulted copy gives 28.15 dB (model bench at ss, run outside CI). CI_FINAL
+       the faulted copy gives 28.15 dB (model bench at ss, run outside CI).
+       ``.ci/run`` on a clean clone of f0021e5 on 8 cores: green, wall 2,115 s, CPU 193.9 minutes (user
+       11,538 s, system 98 s), spec 24 of 24 and faults 3 of 3, last lines SIGNOFF PASS for
+       signoff/adc.toml and for signoff/fine_bank.toml. That is 6 minutes under the 200-minute budget. No
+       run with two at a time (JOBS=2) was made for this landing, so the 2-core wall time is an estimate
+       from this CPU time, near 100 minutes against the 120-minute limit.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
