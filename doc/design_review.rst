@@ -144,9 +144,11 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        the faulted copy gives 28.15 dB (model bench at ss, run outside CI).
        ``.ci/run`` on a clean clone of f0021e5 on 8 cores: green, wall 2,115 s, CPU 193.9 minutes (user
        11,538 s, system 98 s), spec 24 of 24 and faults 3 of 3, last lines SIGNOFF PASS for
-       signoff/adc.toml and for signoff/fine_bank.toml. That is 6 minutes under the 200-minute budget. No
-       run with two at a time (JOBS=2) was made for this landing, so the 2-core wall time is an estimate
-       from this CPU time, near 100 minutes against the 120-minute limit.
+       signoff/adc.toml and for signoff/fine_bank.toml. A second run of the same code (5a9e95d, documents
+       only since f0021e5) was green too, with wall 2,338 s and CPU 219.9 minutes (user 13,090 s, system
+       108 s), 20 minutes over the 200-minute budget. No run with two at a time (JOBS=2) was made for this
+       landing, so whether a 2-core machine stays inside 120 minutes is not shown: at 194 to 220
+       CPU-minutes it would need about 100 to 110. The budget stays open (doc/design_notes.md, Benches).
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

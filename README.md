@@ -121,7 +121,7 @@ On a fresh machine these two commands do all the set-up:
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time: on 8 cores a clean clone took 2,115 s and 193.9 CPU-minutes, with SIGNOFF PASS for both configurations (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time: on 8 cores two clean clones of this code took 2,115 s and 2,338 s, and 193.9 and 219.9 CPU-minutes, with SIGNOFF PASS for both configurations each time (doc/design_review.rst, R7); the second is over the 200 CPU-minute budget. `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
 
 | Target | What it does |
 |---|---|

@@ -86,6 +86,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **CI over its CPU budget once the comparator was extracted.** With the comparator and fine bank simulated from their extraction, a staircase took 2,457 to 2,617 s of CPU with two runs at a time, and .ci/run came to 208.7 CPU-minutes against 160 (doc/design_review.rst, R7). The first 1,305 ns of the tt staircase, run with ngspice's statistics on this machine (two to eight runs side by side), found the cause: the schematic took 470 s and the extraction 640 s, with the same 15,400 time points and 3.5 Newton iterations a point, and 72% of the time in evaluating devices. Magic writes each gate finger as a transistor of its own, which adds about 470 transistors to the converter. Fixes, each on that window: the fingers of each transistor joined into one device of nf fingers with the summed areas, every capacitor kept (layout/merge_fingers.py, simulated through the extracted key of signoff/adc.toml), 590 s; with device bypass in the staircase decks as well, 462 s; with a step limit of 1 ns, 437 s, a third less than before. Tried and not kept: Gear integration (slower than 800 s), trtol = 10 (no change) and abstol = 100 pA (a further 7%, but it loosens the charge balance on the floating auto-zero plates, which the codes rows depend on). With the fingers joined and bypass on, the rows moved little (signoff run of signoff/adc.toml, 2026-12-24, against the run before): power 4.77 mW at tt (4.81), 5.21 mW at ff (5.29); offset sigma 0.50 mV (0.55, other mismatch draws on fewer devices); autozero_stability 63.8 deg at ss (64.8); held_settling 0.85 mV (0.86); every code, ready and the other stability figures as before. .ci/run on a clean clone with two runs at a time then took 157.4 CPU-minutes and 4,752 s (doc/design_review.rst, R7), against 208.7 CPU-minutes and 6,293 s before.
 
+**CI over its CPU budget again.** With the model bench, its faulted rerun, the agreement bench at three corners and the sequencer's flow, two CI runs of the same code on 8 cores took 193.9 and 219.9 CPU-minutes, against about 200. The agreement walk took the plan's 58 minutes down to about 30, but the staircases still cost about 116 minutes and the new benches about 55. Not mended in this landing; the next cut belongs in the staircases and the agreement's 0.885 us start-up.
+
 ## Layout
 
 **Devices missing from the first drawing.** Magic was given the device list by a relative path while it ran in another folder, so it drew nothing. layout/fine_bank.py passes absolute paths.
