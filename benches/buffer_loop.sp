@@ -143,10 +143,7 @@ while case < 10
   echo "case $&case: held $&held_op V, f_held $&v(f_held), c_held $&v(c_held), f_az_b $&v(f_az_b), c_az_b $&v(c_az_b), line4 $&v(line4)"
   if case > 0
     let held_error_mv = 1000*abs(held_op - target)
-    if held_error_mv > 5
-      echo "case $&case: held at $&held_op V, more than 5 mV from $&target V"
-      echo "servo_error_mv = $&held_error_mv"
-    end
+    echo "servo_error_mv = $&held_error_mv"
   end
 
   * voltage injection, then current injection
@@ -167,10 +164,15 @@ while case < 10
   meas ac crossing when loop_db=0 fall=1
   meas ac phase find loop_deg at=crossing
   meas ac gain_low find loop_db at=1k
+  meas ac turn when loop_deg=-180 fall=1
+  meas ac gain_at_turn find loop_db at=turn
   let pm = 180 + phase
+  let gm = -gain_at_turn
   let crossing_mhz = crossing/1e6
-  echo "case $&case: crossing $&crossing_mhz MHz, dc loop gain $&gain_low dB, phase margin $&pm deg"
+  let turn_mhz = turn/1e6
+  echo "case $&case: crossing $&crossing_mhz MHz, dc loop gain $&gain_low dB, phase margin $&pm deg, -180 deg at $&turn_mhz MHz, gain margin $&gm dB"
   echo "phase_margin_deg = $&pm"
+  echo "gain_margin_db = $&gm"
   echo "loop_gain_db = $&gain_low"
   echo "unity_gain_mhz = $&crossing_mhz"
   let case = case + 1

@@ -318,6 +318,73 @@ was built.
        adds the root sum of squares less the kT/C of C_H, which the model adds itself: 0.22 mV rms at ss,
        an estimate, against the hand estimate of 0.45 mV.
 
+Review of the reworked hold amplifier
+-------------------------------------
+
+The hold amplifier's output stage and compensation were changed for R17 and R20: the output load from 0.9 to
+1.8 mA, the nulling resistor from about 1 kOhm to about 0.5 kOhm, the tail from 300 to 250 uA, and S_fb
+from W = 2 to 4 um (doc/design_notes.md, Track-and-hold and hold buffer). A fresh reviewer read the
+specification, the architecture and the proposed change, and nothing else of the project, worked cases by
+hand and in small runs of the kit's devices, and reported the findings below before the change was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - H1
+     - S_fb at W = 4 um buys only 3 to 4 deg in the track loop, because its pole with C_H lies at 330 to
+       410 MHz (0.67 to 0.84 kOhm at ss), not at the crossing, while its half-size dummy over-cancels a
+       charge that grows with width and gate fall time: by the reviewer's decks about 0.65 mV at ff with a
+       50 ps fall and 1.2 mV with a 200 ps fall, against the plan's 1.2 mV track-and-hold line.
+     - moderate
+     - None in the circuit. S_fb keeps its own inv_4 driver, and the static error is measured with the
+       real drive: 3.5 deg gained at ss_passives_low (57.9 against 54.4 deg, buffer_loop), and the
+       residue stays well inside the line. The comment in netlist/track_hold.spice no longer claims a pole
+       on the crossing.
+     - track_hold_static, schematic: th_static_error 0.42 mV at ss (0.29 with W = 2 um), 0.30 mV at ff,
+       0.27 to 0.49 mV at the four crossings; th_column_error 0.20 mV at ss, -0.18 mV at ff; th_path_match
+       0.02 to 0.08 mV everywhere.
+   * - H2
+     - At 1.8 mA the output device runs at 4 uA/um, so at held = 0.09 V its Vdsat (95 mV at ss, 70 C)
+       leaves saturation and the second stage's gain falls by about 2 dB, which takes the open-loop gain
+       at 0.1 V towards the plan's 60 dB.
+     - moderate
+     - None now: the DC loop gain at 0.1047 V is measured in every hold case. A wider output device (about
+       675 um) would restore about 2 dB at the cost of more capacitance on stage1, and is left for a later
+       change with its own loop runs.
+     - buffer_loop, lowest DC loop gain (hold at 0.1047 V): 60.7 dB at ff, 67.5 dB at tt, 72.7 dB at ss,
+       60.3 dB at ff_low_supply (62.9 dB at ff before). The static error at the code-0 centre
+       (track_hold_static, nominal) is 0.02 mV at ss and -0.30 mV at ff, inside th_static_error's 1.2 mV.
+   * - H3
+     - The power sum counted the tail cut as a saving, but the first stage draws the folding sinks'
+       2 x 225 uA whatever the tail, so the change adds 0.9 mA (1.62 mW).
+     - minor
+     - The power figures are the staircase's measured ones.
+     - staircase, analog power at tt: 6.40 mW (4.77 mW before), 5.81 mW at ss, 6.99 mW at ff, against 9 mW.
+   * - H4
+     - The tail (250 uA) still exceeds a folding sink (225 uA), so a full-scale hold step, which moves sum
+       by about 0.26 V, steers the whole tail and cuts one cascode off; the sinks, not the tail, set the
+       slew rate.
+     - minor
+     - None: the comment on the tail now says what it does (it lowers the crossing), and the full-scale
+       steps in both directions are run.
+     - held_settling at ss, -10 C, full-scale steps both ways: 0.086 mV 12 ns after the hold edge (row
+       held_settling, 1.5 mV), 1.77 mV at the coarse strobe (held_coarse, 4 mV).
+   * - H5
+     - The evidence for the kick came from a first cut with the old tail and S_fb, held at the coarse strobe
+       was not run at ss, 70 C with high passives, and the track loop was not run on the code-32 path.
+     - minor
+     - Runs of the final design.
+     - held_settling at ss with the kick steps (codes 17, 22, 41, 46) feeds the model's kick shares, and
+       the agreement bench checks them on transitions that no run was fitted on (R15). held_coarse at
+       ss_hot (ss, 1.7 V, 70 C, high passives): 2.82 mV. The track loop on the test path is not run:
+       buffer_loop closes the column path, whose 2 kOhm source is the higher of the two.
+
 Results of the review runs
 --------------------------
 

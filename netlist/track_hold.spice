@@ -46,9 +46,12 @@ XCh sum plate sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * feedback switch, NMOS alone at about 0.4 V, and its half-size dummy
 * Its channel charge is the same for every input and on both paths, because
-* both of its ends sit at the reference when it opens.
-Xfb held fb_on sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfb_dmy sum fb_dummy sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both of its ends sit at the reference when it opens. In track its
+* resistance and C_H add a pole-zero pair to the loop. W=4 rather than 2 gave
+* the track loop 3.5 deg more at ss with low passives (buffer_loop) for
+* 0.13 mV more static error at the code-63 centre (track_hold_static, ss).
+Xfb held fb_on sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfb_dmy sum fb_dummy sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input switches
 * They open after S_fb, so their charge never reaches sum and only their
