@@ -1,4 +1,7 @@
-"""Behavioural model of the column ADC."""
+"""Behavioural model of the column ADC.
+
+Each die draws its comparators' offsets, its held error and its ladder's units from sigmas that the
+block runs take from the kit's mismatch models, res_high_po's included."""
 
 from .converter import convert, quantise
 from .dies import COMPARATOR_NAMES, Dies, draw_dies, nominal_dies

@@ -10,7 +10,7 @@ from .parameters import ParameterError, parameters_from_dict
 from .runs import sndr_run, yield_run
 
 # fixed seeds: mismatch samples of the block runs, dies of the yield run and of the SNDR run
-MISMATCH_SAMPLES = 10
+MISMATCH_SAMPLES = 30
 FIRST_MISMATCH_SEED = 1001
 YIELD_DIES = 1000
 YIELD_SEED = 1
@@ -32,9 +32,18 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"parameters at {space.corner}: comparator offset {parameters['comparator']['offset_mean_mv']:.3f} mV mean, "
-          f"{parameters['comparator']['offset_sigma_mv']:.3f} mV sigma of {arguments.samples} samples; held error sigma "
-          f"{parameters['hold_sigma_mv']:.3f} mV; comparator noise {parameters['noise_mv_rms']:.3f} mV rms (estimate from .noise)")
+    comparator = parameters["comparator"]
+    print(f"parameters at {space.corner}, sigmas of {arguments.samples} samples: fine comparator offset "
+          f"{comparator['offset_mean_mv']:.3f} mV mean, {comparator['offset_sigma_mv']:.3f} mV sigma; coarse comparator "
+          f"{comparator['coarse_offset_mean_mv']:.3f} mV mean, {comparator['coarse_offset_sigma_mv']:.3f} mV sigma; held error "
+          f"sigma {parameters['hold_sigma_mv']:.3f} mV; ladder unit sigma {100 * parameters['ladder_unit_sigma']:.3f}%")
+    print(f"noise (estimates from .noise): comparator {parameters['noise_mv_rms']:.3f} mV rms, hold amplifier "
+          f"{parameters['hold_noise_mv_rms']:.3f} mV rms at held")
+    kick = parameters["fine_kick"]
+    for direction in ("pushed_up", "pulled_down"):
+        table = ", ".join(f"{100 * share:.2f}% at {level:.4f} V"
+                          for level, share in zip(kick[f"{direction}_level_v"], kick[f"{direction}_share"]))
+        print(f"fine kick, held {direction.replace('_', ' ')}: {table}")
     for name, value in notes.items():
         print(f"block run {name}: {value:.4g}")
 

@@ -160,58 +160,206 @@ def ladder_taps(space):
 HOLD_LEVELS_V = (0.1046875, 0.4046875, 0.6953125)
 
 
-def hold_static(space, seed=None):
-    figures = space.run("hold_static" if seed is None else f"hold_static_{seed}", bench_text("track_hold_static"), seed)
+def hold_static(space):
+    figures = space.run("hold_static", bench_text("track_hold_static"))
     low, middle, high, test = need(figures, ["low_error_mv", "column_error_mv", "high_error_mv", "test_error_mv"], "hold_static")
     space.currents_ma["hold amplifier, bias and switch drivers"] = figures.get("supply_ma", math.nan)
     return {"input_v": list(HOLD_LEVELS_V), "error_mv": [low, middle, high]}, test
 
 
-# comparator residual offset by bisection
-
-def comparator_offset(space, seed=None):
-    figures = space.run("comparator_offset" if seed is None else f"comparator_offset_{seed}", bench_text("comparator_offset"), seed)
-    return need(figures, ["offset_mv"], "comparator_offset")[0]
+# A mismatch sample needs only the code-32 centre of the second conversion, so it stops at 80 ns.
+HOLD_STOP = ".tran 0.1n 200n 0 0.2n"
+HOLD_SAMPLE_FIGURES = ("held_column", "column_error_mv")
 
 
-# The same bisection with the coarse phases: on the tap until 17.5 ns, on held from 17.8 ns, strobe at
-# 22.5 ns. The multiplexer stays on, as the coarse bank's fixed tap, and the resolve run is left out.
-FINE_PHASES = {
-    "Vselect select 0 pulse(0 {vdd} 24.8n 100p 100p 15.1n 40n)": "Vselect select 0 {vdd}",
-    "Vaz_b az_b_source 0 pulse(0 {vdd} 32.5n 100p 100p 7.4n 40n)": "Vaz_b az_b_source 0 pulse(0 {vdd} 17.5n 100p 100p 22.4n 40n)",
-    "Vtap_on tap_on_source 0 pulse({vdd} 0 32.65n 100p 100p 7.25n 40n)": "Vtap_on tap_on_source 0 pulse({vdd} 0 17.65n 100p 100p 22.25n 40n)",
-    "Vheld_on held_on_source 0 pulse({vdd} 0 22.5n 100p 100p 10.2n 40n)": "Vheld_on held_on_source 0 pulse(0 {vdd} 17.8n 100p 100p 22.1n 40n)",
-    "Vstrobe strobe_source 0 pulse(0 {vdd} 37.5n 100p 100p 2.4n 40n)": "Vstrobe strobe_source 0 pulse(0 {vdd} 22.5n 100p 100p 17.4n 40n)",
-}
+def hold_sample_text():
+    text = bench_text("track_hold_static")
+    if HOLD_STOP not in text:
+        raise BlockRunError(f"benches/track_hold_static.sp has no line {HOLD_STOP!r} to shorten")
+    lines = [line for line in text.replace(HOLD_STOP, ".tran 0.1n 80n 0 0.2n").splitlines()
+             if not line.startswith(".meas") or line.split()[2] in HOLD_SAMPLE_FIGURES]
+    if sum(line.startswith(".meas") for line in lines) != len(HOLD_SAMPLE_FIGURES):
+        raise BlockRunError("benches/track_hold_static.sp has changed shape: no column error at 79.9 ns to keep")
+    return "\n".join(lines) + "\n"
 
 
-def coarse_offset(space):
+def hold_sample(space, seed):
+    """Held error at the code-32 centre through the column, one mismatch sample."""
+    figures = space.run(f"hold_static_{seed}", hold_sample_text(), seed)
+    return need(figures, ["column_error_mv"], f"hold_static_{seed}")[0]
+
+
+# comparator residual offsets by bisection, fine and coarse in one deck
+
+# The fine comparator runs as in comparator_offset (on T32 through the multiplexer, fine phases). A
+# coarse comparator is added straight on T32, as in the coarse bank, with the coarse phases: on the
+# tap until 17.5 ns, on held from 17.8 ns, strobe at 22.5 ns. The resolve run is left out.
+FINE_DUT = "Xdut line held az_b tap_on held_on strobe out gate_a gate_b gate_a gate_b nbias vdda 0 comparator"
+COARSE_DUT = """
+* coarse comparator on T32, coarse phases
+.param coarse_offset=0
+Vheld_coarse held_coarse_source 0 {0.4+coarse_offset}
+Rheld_coarse held_coarse_source held_coarse 300
+Vaz_b_coarse az_b_coarse_source 0 pulse(0 {vdd} 17.5n 100p 100p 22.4n 40n)
+Vtap_on_coarse tap_on_coarse_source 0 pulse({vdd} 0 17.65n 100p 100p 22.25n 40n)
+Vheld_on_coarse held_on_coarse_source 0 pulse(0 {vdd} 17.8n 100p 100p 22.1n 40n)
+Vstrobe_coarse strobe_coarse_source 0 pulse(0 {vdd} 22.5n 100p 100p 17.4n 40n)
+Raz_b_coarse az_b_coarse_source az_b_coarse 200
+Rtap_on_coarse tap_on_coarse_source tap_on_coarse 200
+Rheld_on_coarse held_on_coarse_source held_on_coarse 200
+Rstrobe_coarse strobe_coarse_source strobe_coarse 200
+Xcoarse t32 held_coarse az_b_coarse tap_on_coarse held_on_coarse strobe_coarse out_coarse
++ gate_a_coarse gate_b_coarse gate_a_coarse gate_b_coarse nbias vdda 0 comparator
+* segment decoder input and wire estimate
+Xload_coarse out_coarse vddd 0 0 vddd vddd load_out_coarse sky130_fd_sc_hd__nand2_1
+Cout_coarse out_coarse 0 5f
+"""
+TAP_NAMES = ["vrefl"] + [f"t{k}" for k in range(1, 64)] + ["vrefh"]
+
+# Each window is centred on its comparator's offset from the sample's own T32, so the ladder's
+# mismatch does not widen it. The lets go to the constant plot, where every transient sees them.
+OFFSETS_CONTROL = """.control
+op
+{prints}
+save out out_coarse vdda t32
+let fine_centre = {fine_centre_mv}m + v(t32) - 0.4
+let coarse_centre = {coarse_centre_mv}m + v(t32) - 0.4
+set fine_centre = $&fine_centre
+set coarse_centre = $&coarse_centre
+setplot const
+let low = $fine_centre - {half_window_mv}m
+let high = $fine_centre + {half_window_mv}m
+let coarse_low = $coarse_centre - {half_window_mv}m
+let coarse_high = $coarse_centre + {half_window_mv}m
+let step = 0
+while step < {steps}
+  let middle = (low + high)/2
+  let coarse_middle = (coarse_low + coarse_high)/2
+  alterparam held_offset = $&middle
+  alterparam coarse_offset = $&coarse_middle
+  reset
+  tran 20p 40n 0 {step_limit}
+  let last = length(v(out)) - 1
+  if v(out)[last] > v(vdda)[last]/2
+    let high = middle
+  else
+    let low = middle
+  end
+  if v(out_coarse)[last] > v(vdda)[last]/2
+    let coarse_high = coarse_middle
+  else
+    let coarse_low = coarse_middle
+  end
+  let step = step + 1
+end
+let fine_trip_mv = 500*(low + high)
+let coarse_trip_mv = 500*(coarse_low + coarse_high)
+echo "fine_trip_mv = $&fine_trip_mv"
+echo "coarse_trip_mv = $&coarse_trip_mv"
+quit
+.endc
+.end
+"""
+
+
+def offsets_text(centre_mv, half_window_mv, steps, step_limit="50p"):
     text = bench_text("comparator_offset")
-    for fine, coarse in FINE_PHASES.items():
-        if fine not in text:
-            raise BlockRunError(f"benches/comparator_offset.sp has no line {fine!r} to retime")
-        text = text.replace(fine, coarse)
-    start, end = text.find("* multiplexer turn-on"), text.find(".endc")
-    if start < 0 or end < start:
-        raise BlockRunError("benches/comparator_offset.sp has changed shape: no resolve run to leave out")
-    figures = space.run("coarse_offset", text[:start] + text[end:])
-    return need(figures, ["offset_mv"], "coarse_offset")[0]
+    netlist, found, _ = text.partition("\n.control")
+    if not found or FINE_DUT not in netlist:
+        raise BlockRunError("benches/comparator_offset.sp has changed shape: no fine comparator and control section to extend")
+    prints = "\n".join(f"print v({name})" for name in TAP_NAMES + ["c32"])
+    control = OFFSETS_CONTROL.format(prints=prints, fine_centre_mv=centre_mv[0], coarse_centre_mv=centre_mv[1],
+                                     half_window_mv=half_window_mv, steps=steps, step_limit=step_limit)
+    return netlist + "\n" + COARSE_DUT + "\n" + control
 
 
-# held at the coarse strobe, from full-scale steps with both banks switching
+def trip_offsets(figures, centre_mv, half_window_mv, steps, run):
+    """Fine and coarse offsets (mV) against T32 from the trips against 0.4 V, with the ladder's taps.
 
-# held_settling's column steps to these levels (0.1 V, 0.7 V, 0.1 V and 0.4 V in four conversions)
-SETTLING_TARGETS_V = {"down": 0.1, "up": 0.7}
+    A trip in an end bin of its window may lie outside it, so it fails."""
+    fine_trip_mv, coarse_trip_mv = need(figures, ["fine_trip_mv", "coarse_trip_mv"], run)
+    taps = need(figures, [f"v({name})" for name in TAP_NAMES], run)
+    c32 = need(figures, ["v(c32)"], run)[0]
+    bin_mv = 2 * half_window_mv / 2**steps
+    offsets = []
+    for name, trip_mv, centre in (("fine", fine_trip_mv, centre_mv[0]), ("coarse", coarse_trip_mv, centre_mv[1])):
+        offset_mv = trip_mv + 1e3 * (MIDDLE_V - taps[32])
+        if abs(offset_mv - centre) > half_window_mv - bin_mv:
+            raise BlockRunError(f"{run}: the {name} comparator's offset of {offset_mv:.3f} mV is at the edge of its "
+                                f"window, {centre:.3f} mV +- {half_window_mv:g} mV")
+        offsets.append(offset_mv)
+    return offsets[0], offsets[1], taps, c32
 
 
-def held_settling(space, taps):
-    """The coarse terms, and the fine capacitors' kick on held at the fine strobe, from full-scale steps."""
+def comparator_offsets(space, seed=None, centre_mv=(0.0, 0.0), half_window_mv=8.0, steps=8, step_limit="50p"):
+    """Residual offsets of a fine and a coarse comparator (mV), the ladder's taps T0..T64 and C32."""
+    name = "comparator_offsets" if seed is None else f"comparator_offsets_{seed}"
+    figures = space.run(name, offsets_text(centre_mv, half_window_mv, steps, step_limit), seed)
+    return trip_offsets(figures, centre_mv, half_window_mv, steps, name)
+
+
+# held at the coarse and the fine strobe, with both banks switching
+
+# held_settling's column steps to 0.1 V, 0.7 V, 0.1 V and 0.4 V, then takes the centres of these codes,
+# on both sides of the mean taps T20 and T44 of segments 2 and 5. They are calibration levels of the model.
+KICK_CODES = (17, 22, 41, 46)
+
+
+def code_centre_v(code):
+    return VREFL + (code + 0.5) * LSB
+
+
+def held_settling(space, taps, hold_error):
+    """The coarse terms, and the fine capacitors' kick on held at the fine strobe by direction."""
     figures = space.run("held_settling", bench_text("held_settling"), minutes=20)
     up_strobe, up_fine, up_end, down_strobe, down_fine, down_end = need(
         figures, ["up_strobe", "up_fine", "up_end", "down_strobe", "down_fine", "down_end"], "held_settling")
     settling, lag_mv = coarse_terms(up_strobe, up_end, down_strobe, down_end)
-    steps = [(SETTLING_TARGETS_V["down"], down_fine, down_end), (SETTLING_TARGETS_V["up"], up_fine, up_end)]
-    return settling, lag_mv, kick_terms(taps, steps)
+    return settling, lag_mv, kick_terms(taps, hold_error, kick_steps(figures))
+
+
+def kick_steps(figures):
+    """(column input, selected segment, held at the fine strobe) of each conversion that the kick is read from.
+
+    The segment register is real, so each code's conversion must have selected its own segment alone
+    (the deck gives the line and the count of high lines, both in units of vddd)."""
+    up_fine, down_fine = need(figures, ["up_fine", "down_fine"], "held_settling")
+    steps = [(0.1, 0, down_fine), (0.7, 7, up_fine)]
+    for code in KICK_CODES:
+        fine_v, selected, hot = need(figures, [f"code{code}_fine", f"code{code}_segment", f"code{code}_hot"], "held_settling")
+        if selected < 0.5 or abs(hot - 1) > 0.5:
+            raise BlockRunError(f"held_settling: the conversion of code {code} did not select segment {code // 8} alone "
+                                f"(its line at {selected:.2f}, {hot:.2f} lines high, in units of vddd)")
+        steps.append((code_centre_v(code), code // 8, fine_v))
+    return steps
+
+
+def kick_terms(taps, hold_error, steps):
+    """Share of (mean tap - held) left on held at the fine strobe, for held pushed up (mean tap above)
+    and pulled down, each as a table over the mean taps of its steps.
+
+    Each step is (column input, selected segment, held at the fine strobe). The share is taken against
+    the kick-free level, the input plus the track-and-hold's static error, and not against held at the
+    end of the conversion, which still carries the slow part of the kick."""
+    points = {"pushed_up": [], "pulled_down": []}
+    for input_v, segment, fine_v in steps:
+        free_v = input_v + 1e-3 * float(np.interp(input_v, hold_error["input_v"], hold_error["error_mv"]))
+        mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
+        if abs(mean_v - free_v) < LSB:
+            raise BlockRunError(f"held_settling: held at {free_v:.4f} V is too near its segment's mean tap for a kick share")
+        direction = "pushed_up" if mean_v > free_v else "pulled_down"
+        points[direction].append((mean_v, (fine_v - free_v) / (mean_v - free_v)))
+    terms = {}
+    for direction, table in points.items():
+        if not table:
+            raise BlockRunError(f"held_settling has no step with held {direction.replace('_', ' ')}")
+        table.sort()
+        levels = [level for level, _ in table]
+        if np.any(np.diff(levels) <= 0):
+            raise BlockRunError(f"held_settling has two steps with held {direction.replace('_', ' ')} in one segment")
+        terms[f"{direction}_level_v"] = levels
+        terms[f"{direction}_share"] = [share for _, share in table]
+    return terms
 
 
 def coarse_terms(up_strobe_v, up_end_v, down_strobe_v, down_end_v):
@@ -222,23 +370,6 @@ def coarse_terms(up_strobe_v, up_end_v, down_strobe_v, down_end_v):
         raise BlockRunError("held_settling's two steps end at the same level: no settling term to fit")
     settling = (up_lag_mv - down_lag_mv) / (up_step_mv - down_step_mv)
     return float(settling), float(up_lag_mv - settling * up_step_mv)
-
-
-def kick_terms(taps, steps):
-    """Share of (mean tap - held) left on held at the fine strobe, at the mean tap of each step's segment.
-
-    Each step is (target input, held at the fine strobe, held at the end), and its segment is the
-    target's. The whole of what held lacks at the fine strobe is taken as kick, since the track-and-hold
-    alone has settled to 0.2 mV there (track_hold_sine, ss)."""
-    levels, shares = [], []
-    for target_v, fine_v, end_v in sorted(steps):
-        segment = min(max(int((target_v - VREFL) / LSB) // 8, 0), 7)
-        mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
-        if abs(mean_v - end_v) < LSB:
-            raise BlockRunError(f"held_settling ends at {end_v:.4f} V, too near its segment's mean tap for a kick share")
-        levels.append(mean_v)
-        shares.append((fine_v - end_v) / (mean_v - end_v))
-    return {"level_v": levels, "share": shares}
 
 
 # fine auto-zero residue: constant, self and common terms fitted over the measured conversions
@@ -336,11 +467,24 @@ def noise(space):
     return need(figures, ["noise_mv"], "comparator_noise")[0]
 
 
+# The servo holds held at the reference in the hold phase. Further off, the amplifier's operating
+# point is not the one that a conversion at mid-range sees.
+HELD_FROM_REFERENCE_MV = 5.0
+
+
 def hold_noise(space):
-    """The hold amplifier's part of the noise at held, without the kT/C of C_H that the model adds."""
     figures = space.run("hold_noise", bench_text("hold_noise"), minutes=5)
+    return hold_noise_terms(figures, space.temperature_c)
+
+
+def hold_noise_terms(figures, temperature_c):
+    """The hold amplifier's part of the noise at held, without the kT/C of C_H that the model adds."""
+    distance_mv = need(figures, ["held_from_reference_mv"], "hold_noise")[0]
+    if abs(distance_mv) > HELD_FROM_REFERENCE_MV:
+        raise BlockRunError(f"hold_noise: held sits {distance_mv:.2f} mV from the reference in the hold phase, "
+                            f"more than {HELD_FROM_REFERENCE_MV:g} mV")
     track_mv, hold_mv = need(figures, ["track_noise_mv", "hold_noise_mv"], "hold_noise")
-    kt_over_c_mv = 1e3 * math.sqrt(1.380649e-23 * (space.temperature_c + 273.15) / HOLD_CAPACITANCE_F)
+    kt_over_c_mv = 1e3 * math.sqrt(1.380649e-23 * (temperature_c + 273.15) / HOLD_CAPACITANCE_F)
     return math.sqrt(max(track_mv**2 + hold_mv**2 - kt_over_c_mv**2, 0.0))
 
 
@@ -351,6 +495,7 @@ def nominal(space, with_tracking=True):
     taps, c32 = ladder_taps(space)
     hold_error, test_error = hold_static(space)
     residue, residue_fit_mv = fine_residue(space, taps)
+    offset_mv, coarse_offset_mv, _, _ = comparator_offsets(space)
     parameters = {
         "corner": space.corner,
         "temperature_c": space.temperature_c,
@@ -358,6 +503,7 @@ def nominal(space, with_tracking=True):
         "lsb_v": LSB,
         "taps_v": taps,
         "c32_v": c32,
+        "ladder_unit_sigma": 0.0,
         "hold_capacitance_f": HOLD_CAPACITANCE_F,
         "hold_error": hold_error,
         "test_path_error_mv": test_error,
@@ -365,7 +511,8 @@ def nominal(space, with_tracking=True):
         "tracking": {"previous": 0.0, "slope_mv_per_v_per_ns": 0.0, "value_slope_mv_per_v2_per_ns": 0.0},
         "coarse_settling": 0.0,
         "coarse_lag_mv": 0.0,
-        "comparator": {"offset_mean_mv": comparator_offset(space), "coarse_offset_mean_mv": coarse_offset(space), "offset_sigma_mv": 0.0},
+        "comparator": {"offset_mean_mv": offset_mv, "coarse_offset_mean_mv": coarse_offset_mv,
+                       "offset_sigma_mv": 0.0, "coarse_offset_sigma_mv": 0.0},
         "fine_residue": residue,
         "fine_kick": None,
         "noise_mv_rms": noise(space),
@@ -373,7 +520,7 @@ def nominal(space, with_tracking=True):
         "noise_is_estimate": True,
     }
     notes = {"residue_fit_rms_mv": residue_fit_mv}
-    parameters["coarse_settling"], parameters["coarse_lag_mv"], parameters["fine_kick"] = held_settling(space, taps)
+    parameters["coarse_settling"], parameters["coarse_lag_mv"], parameters["fine_kick"] = held_settling(space, taps, hold_error)
     if with_tracking:
         parameters["tracking"], tracking_notes = tracking(space, hold_error)
         notes.update(tracking_notes)
@@ -385,16 +532,48 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
+def ladder_unit_sigma(nominal_taps, sample_taps):
+    """Relative sigma of one ladder unit from mismatch samples of the taps T0..T64.
+
+    Each unit's share of its own ladder is compared with the nominal one, which leaves out the
+    common current. Unit 32 is left out, since it is built of two halves. Normalising by the sample's
+    own mean unit takes 1/64 of the variance, which the last factor puts back."""
+    def shares(taps):
+        units = np.delete(np.diff(np.asarray(taps, dtype=float), axis=-1), 32, axis=-1)
+        return units / ((np.asarray(taps)[..., -1:] - np.asarray(taps)[..., :1]) / 64)
+
+    sample_taps = np.asarray(sample_taps, dtype=float)
+    if sample_taps.ndim != 2 or sample_taps.shape[1] != 65 or len(sample_taps) < 2:
+        raise BlockRunError("ladder mismatch needs at least two samples of 65 taps")
+    deviations = shares(sample_taps) - shares(nominal_taps)
+    return float(np.sqrt(np.mean(deviations**2) * 64 / 63))
+
+
+# Samples bisect 6 steps over +-4 mV about the nominal offsets, a 0.125 mV bin (0.036 mV rms)
+# against the nominal run's 8 steps over +-8 mV, and with a step limit of 100 ps, which moved the
+# offsets of two samples by 0.006 mV at most and saves a third of the time.
+SAMPLE_STEPS = 6
+SAMPLE_HALF_WINDOW_MV = 4.0
+SAMPLE_STEP_LIMIT = "100p"
+
+
 def with_mismatch(space, parameters, samples, first_seed):
-    """Mismatch sigmas of the comparator's offset and the held error from the kit's mismatch section."""
-    offsets, held = [], []
+    """Mismatch sigmas of the fine and coarse comparators' offsets, the held error and the ladder's
+    units, from the kit's mismatch section."""
+    centre_mv = (parameters["comparator"]["offset_mean_mv"], parameters["comparator"]["coarse_offset_mean_mv"])
+    offsets, coarse, held, taps = [], [], [], []
     for seed in range(first_seed, first_seed + samples):
-        offsets.append(comparator_offset(space, seed))
-        held.append(hold_static(space, seed)[0]["error_mv"][1])
+        fine_mv, coarse_mv, sample_taps, _ = comparator_offsets(space, seed, centre_mv, SAMPLE_HALF_WINDOW_MV, SAMPLE_STEPS,
+                                                                   SAMPLE_STEP_LIMIT)
+        offsets.append(fine_mv)
+        coarse.append(coarse_mv)
+        taps.append(sample_taps)
+        held.append(hold_sample(space, seed))
     parameters = dict(parameters)
-    parameters["comparator"] = dict(parameters["comparator"], offset_sigma_mv=sigma(offsets))
+    parameters["comparator"] = dict(parameters["comparator"], offset_sigma_mv=sigma(offsets), coarse_offset_sigma_mv=sigma(coarse))
     parameters["hold_sigma_mv"] = sigma(held)
-    return parameters, {"offset_samples_mv": offsets, "held_samples_mv": held}
+    parameters["ladder_unit_sigma"] = ladder_unit_sigma(parameters["taps_v"], taps)
+    return parameters, {"offset_samples_mv": offsets, "coarse_offset_samples_mv": coarse, "held_samples_mv": held}
 
 
 def write(parameters, path):

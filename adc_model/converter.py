@@ -33,14 +33,15 @@ def _quantise_rows(parameters, dies, part, held_v, coarse_v, rng):
         noise_v = np.zeros(COMPARATOR_COUNT)
 
     # coarse bank and segment register
+    taps_v = dies.taps_v[part]
     thermometer = coarse_decisions(
-        parameters, coarse_v, dies.coarse_offset_v[part, None, :], stuck[..., :COARSE_COUNT],
+        taps_v[:, None, :], coarse_v, dies.coarse_offset_v[part, None, :], stuck[..., :COARSE_COUNT],
         noise_v[..., :COARSE_COUNT],
     )
     segments = segment_decoder(thermometer)
 
     # fine bank on the selected taps
-    lines_v = fine_lines_v(parameters, segments)
+    lines_v = fine_lines_v(taps_v, segments)
     fine = fine_decisions(
         parameters, lines_v, held_v, dies.fine_offset_v[part, None, :], stuck[..., COARSE_COUNT:],
         noise_v[..., COARSE_COUNT:],

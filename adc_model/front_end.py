@@ -38,5 +38,5 @@ def column_held_v(parameters, dies, input_v, previous_v, slope_v_per_ns=0.0):
 
 
 def test_path_held_v(parameters, dies, conversions):
-    level = parameters.c32_v + parameters.test_path_error_v
-    return np.broadcast_to(level + dies.held_offset_v[:, None], (len(dies), conversions)).copy()
+    level = dies.c32_v + parameters.test_path_error_v + dies.held_offset_v
+    return np.broadcast_to(level[:, None], (len(dies), conversions)).copy()

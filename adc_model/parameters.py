@@ -25,9 +25,10 @@ LAYOUT = {
     "tracking": ("previous", "slope_mv_per_v_per_ns", "value_slope_mv_per_v2_per_ns"),
     "coarse_settling": None,
     "coarse_lag_mv": None,
-    "comparator": ("offset_mean_mv", "coarse_offset_mean_mv", "offset_sigma_mv"),
+    "ladder_unit_sigma": None,
+    "comparator": ("offset_mean_mv", "coarse_offset_mean_mv", "offset_sigma_mv", "coarse_offset_sigma_mv"),
     "fine_residue": ("constant_mv", "self", "common"),
-    "fine_kick": ("level_v", "share"),
+    "fine_kick": ("pushed_up_level_v", "pushed_up_share", "pulled_down_level_v", "pulled_down_share"),
     "noise_mv_rms": None,
     "hold_noise_mv_rms": None,
     "noise_is_estimate": None,
@@ -48,6 +49,8 @@ class Parameters:
     lsb_v: float
     taps_v: np.ndarray
     c32_v: float
+    # relative sigma of one ladder unit (two resistors in parallel)
+    ladder_unit_sigma: float
     hold_capacitance_f: float
     hold_error_input_v: np.ndarray
     hold_error_v: np.ndarray
@@ -65,13 +68,18 @@ class Parameters:
     # have not settled and their own mean is measured with the coarse phases
     coarse_offset_mean_v: float
     offset_sigma_v: float
+    coarse_offset_sigma_v: float
     residue_constant_v: float
     residue_self: float
     residue_common: float
     # Held is kicked by the nine fine capacitors landing on it 4.7 ns before the fine strobe: the
-    # comparators see held + share (mean of their taps - held), the share taken at that mean tap.
-    kick_level_v: np.ndarray
-    kick_share: np.ndarray
+    # comparators see held + share (mean of their taps - held). The hold amplifier sinks current
+    # through its NMOS output device and sources it only through its class-A load, so the share
+    # has a table for each direction, interpolated at the mean tap.
+    kick_up_level_v: np.ndarray
+    kick_up_share: np.ndarray
+    kick_down_level_v: np.ndarray
+    kick_down_share: np.ndarray
     noise_v_rms: float
     hold_noise_v_rms: float
     noise_is_estimate: bool
@@ -131,9 +139,12 @@ def parameters_from_dict(data, source="parameters"):
     hold_error = _numbers(data["hold_error"]["error_mv"], "hold_error.error_mv", len(hold_input))
     if len(hold_input) < 2 or np.any(np.diff(hold_input) <= 0):
         raise ParameterError("hold_error.input_v must hold at least two rising input levels")
-    kick_level = _numbers(data["fine_kick"]["level_v"], "fine_kick.level_v")
-    if len(kick_level) < 1 or np.any(np.diff(kick_level) <= 0):
-        raise ParameterError("fine_kick.level_v must hold rising levels")
+    kick = {}
+    for direction in ("pushed_up", "pulled_down"):
+        levels = _numbers(data["fine_kick"][f"{direction}_level_v"], f"fine_kick.{direction}_level_v")
+        if len(levels) < 1 or np.any(np.diff(levels) <= 0):
+            raise ParameterError(f"fine_kick.{direction}_level_v must hold rising levels")
+        kick[direction] = levels, _numbers(data["fine_kick"][f"{direction}_share"], f"fine_kick.{direction}_share", len(levels))
 
     parameters = Parameters(
         corner=corner,
@@ -142,6 +153,7 @@ def parameters_from_dict(data, source="parameters"):
         lsb_v=_number(data["lsb_v"], "lsb_v"),
         taps_v=taps,
         c32_v=_number(data["c32_v"], "c32_v"),
+        ladder_unit_sigma=_number(data["ladder_unit_sigma"], "ladder_unit_sigma"),
         hold_capacitance_f=_number(data["hold_capacitance_f"], "hold_capacitance_f"),
         hold_error_input_v=hold_input,
         hold_error_v=hold_error * MV,
@@ -156,11 +168,14 @@ def parameters_from_dict(data, source="parameters"):
         offset_mean_v=_number(data["comparator"]["offset_mean_mv"], "comparator.offset_mean_mv") * MV,
         coarse_offset_mean_v=_number(data["comparator"]["coarse_offset_mean_mv"], "comparator.coarse_offset_mean_mv") * MV,
         offset_sigma_v=_number(data["comparator"]["offset_sigma_mv"], "comparator.offset_sigma_mv") * MV,
+        coarse_offset_sigma_v=_number(data["comparator"]["coarse_offset_sigma_mv"], "comparator.coarse_offset_sigma_mv") * MV,
         residue_constant_v=_number(data["fine_residue"]["constant_mv"], "fine_residue.constant_mv") * MV,
         residue_self=_number(data["fine_residue"]["self"], "fine_residue.self"),
         residue_common=_number(data["fine_residue"]["common"], "fine_residue.common"),
-        kick_level_v=kick_level,
-        kick_share=_numbers(data["fine_kick"]["share"], "fine_kick.share", len(kick_level)),
+        kick_up_level_v=kick["pushed_up"][0],
+        kick_up_share=kick["pushed_up"][1],
+        kick_down_level_v=kick["pulled_down"][0],
+        kick_down_share=kick["pulled_down"][1],
         noise_v_rms=_number(data["noise_mv_rms"], "noise_mv_rms") * MV,
         hold_noise_v_rms=_number(data["hold_noise_mv_rms"], "hold_noise_mv_rms") * MV,
         noise_is_estimate=data["noise_is_estimate"],
@@ -173,12 +188,15 @@ def parameters_from_dict(data, source="parameters"):
         raise ParameterError("hold_capacitance_f must be positive")
     if parameters.temperature_c <= -273.15:
         raise ParameterError("temperature_c is below absolute zero")
-    for name in ("hold_sigma_v", "offset_sigma_v", "noise_v_rms", "hold_noise_v_rms"):
+    for name in ("hold_sigma_v", "offset_sigma_v", "coarse_offset_sigma_v", "noise_v_rms", "hold_noise_v_rms"):
         if getattr(parameters, name) < 0:
             raise ParameterError(f"{name.replace('_v', '_mv')} must not be negative")
+    if not 0 <= parameters.ladder_unit_sigma < 0.1:
+        raise ParameterError("ladder_unit_sigma must be a ratio from 0 to 0.1")
     # A residue gain of one or more would turn the fine comparators round.
-    if parameters.residue_self + parameters.residue_common + max(0.0, parameters.kick_share.max()) >= 1:
-        raise ParameterError("fine_residue.self + fine_residue.common + fine_kick.share must stay below 1")
+    largest_share = max(0.0, parameters.kick_up_share.max(), parameters.kick_down_share.max())
+    if parameters.residue_self + parameters.residue_common + largest_share >= 1:
+        raise ParameterError("fine_residue.self + fine_residue.common + fine_kick's shares must stay below 1")
     return parameters
 
 

@@ -102,7 +102,7 @@ def sndr_run(parameters, dies=100, seed=2, noise=True):
     )
     # the last self-test conversion held C32
     codes = convert(
-        parameters, drawn, inputs_v, slopes_v_per_ns, previous_v=parameters.c32_v,
+        parameters, drawn, inputs_v, slopes_v_per_ns, previous_v=drawn.c32_v[:, None],
         rng=conversion_rng if noise else None,
     )
     reconstructed_v = parameters.code_centre_v(codes)

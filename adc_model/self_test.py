@@ -48,7 +48,9 @@ def self_test(parameters, dies, rng=None, sampling_noise=True):
     if rng is not None and sampling_noise:
         held_v = held_v + rng.normal(0.0, front_end.sampling_noise_v_rms(parameters), held_v.shape)
 
-    # The tap does not move between conversions, so the coarse strobe sees held itself.
-    codes = quantise(parameters, dies, held_v, held_v, rng)
+    # The tap stays put, but held still steps from the amplifier's reference to it in every hold
+    # phase, so the coarse strobe sees the same lag as for a column sample.
+    coarse_v = held_v + front_end.coarse_settling_v(parameters, dies.c32_v[:, None], None)
+    codes = quantise(parameters, dies, held_v, coarse_v, rng)
     ready, fault, conversions = sequencer_outcome(codes)
     return SelfTest(ready=ready, fault=fault, conversions=conversions, codes=codes)

@@ -100,14 +100,14 @@ def static_transfer(parameters, dies, previous_v=None):
         return np.interp(inputs_v, knots, coarse_curve) + offset
 
     # coarse flips, and the segments between them
-    coarse_levels = coarse_taps_v(parameters) + dies.coarse_offset_v
+    coarse_levels = coarse_taps_v(dies.taps_v) + dies.coarse_offset_v
     coarse_points = _rising(_crossings(knots, coarse, coarse_levels), knots[-1])
     spans = np.concatenate([low, coarse_points, high], axis=1)
     middles = (spans[:, :-1] + spans[:, 1:]) / 2
     thermometer = coarse_decisions(
-        parameters, coarse_at(middles), dies.coarse_offset_v[:, None, :], dies.stuck[:, None, :COARSE_COUNT]
+        dies.taps_v[:, None, :], coarse_at(middles), dies.coarse_offset_v[:, None, :], dies.stuck[:, None, :COARSE_COUNT]
     )
-    lines_v = fine_lines_v(parameters, segment_decoder(thermometer))
+    lines_v = fine_lines_v(dies.taps_v, segment_decoder(thermometer))
 
     # fine flips for every segment pattern; those outside their own span add harmless edges
     fine_levels = fine_levels_v(parameters, lines_v, dies.fine_offset_v[:, None, :]).reshape(len(dies), -1)

@@ -26,8 +26,11 @@ Xladder vrefl
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vrefh c32 0 ladder
 
-* column: 0.1, 0.7, 0.1 and 0.4 V in four conversions, each level arriving in the hold phase before
-Vcolumn column 0 pwl(0 0.1 20n 0.1 21n 0.7 60n 0.7 61n 0.1 100n 0.1 101n 0.4)
+* column: 0.1, 0.7, 0.1 and 0.4 V in four conversions, then the centres of codes 17, 22, 41 and 46,
+* each level arriving in the hold phase before
+Vcolumn column 0 pwl(0 0.1 20n 0.1 21n 0.7 60n 0.7 61n 0.1 100n 0.1 101n 0.4
++ 140n 0.4 141n 0.2640625 180n 0.2640625 181n 0.3109375 220n 0.3109375 221n 0.4890625
++ 260n 0.4890625 261n 0.5359375)
 Rcolumn column vin 2k
 Ccolumn vin 0 50f
 
@@ -64,8 +67,9 @@ Xenc seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine0 fine1 fine2 fine3 fine4 fine5
 Cwheld held 0 40f
 
 .options klu
-.tran 0.1n 160n 0 0.2n
+.tran 0.1n 320n 0 0.2n
 .save v(held) v(xth.ref) v(enc0) v(enc1) v(enc2) v(enc3) v(enc4) v(enc5)
++ v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) v(seg5) v(seg6) v(seg7)
 
 * step 0.1 V to 0.7 V, hold edge at 55 ns
 .meas tran up_coarse find v(held) at=57.8n
@@ -93,4 +97,20 @@ Cwheld held 0 40f
 .meas tran reference_move_mv param='1e3 * max(abs(ref_up_decision - ref_up_sample), abs(ref_down_decision - ref_down_sample))'
 .meas tran static_high_mv param='1e3 * (up_end - 0.7)'
 .meas tran static_low_mv param='1e3 * (down_end - 0.1)'
+
+* kick of the fine capacitors on both sides of a segment's mean tap: codes 17 and 22 in segment 2
+* (mean tap T20), 41 and 46 in segment 5 (T44), held at the fine strobe with the selected segment
+* and the count of segment lines that are high
+.meas tran code17_fine find v(held) at=197.5n
+.meas tran code17_segment find par('v(seg2) / v(vddd)') at=197.5n
+.meas tran code17_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=197.5n
+.meas tran code22_fine find v(held) at=237.5n
+.meas tran code22_segment find par('v(seg2) / v(vddd)') at=237.5n
+.meas tran code22_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=237.5n
+.meas tran code41_fine find v(held) at=277.5n
+.meas tran code41_segment find par('v(seg5) / v(vddd)') at=277.5n
+.meas tran code41_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=277.5n
+.meas tran code46_fine find v(held) at=317.5n
+.meas tran code46_segment find par('v(seg5) / v(vddd)') at=317.5n
+.meas tran code46_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=317.5n
 .end

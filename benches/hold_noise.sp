@@ -26,6 +26,12 @@ Vtest test_sel 0 0
 
 Xth vin c32 held track test_sel sum sum vrefl vrefh pbias en vdda 0 track_hold
 
+* In hold, sum has no DC path, so the inductor closes the loop at DC only and holds
+* held at the reference, where the hold phase finds it with the column at mid-range.
+* The shift stays at 0, which also leaves the track loop's operating point alone.
+Lservo held servo 1G
+Vshift servo sum 0
+
 * both banks' coupling capacitors, switches and lines on held
 Xload held 0 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
@@ -38,10 +44,24 @@ setplot noise2
 let track_mv = 1e3 * onoise_total
 echo "track_noise_mv = $&track_mv"
 alter Vtrack dc=0
+op
+let held_op = v(held)
+let reference_op = v(xth.ref)
+let held_from_reference_mv = 1e3 * (held_op - reference_op)
+echo "hold phase: held $&held_op V, reference $&reference_op V"
+echo "held_from_reference_mv = $&held_from_reference_mv"
+set held_off = 0
+if abs(held_from_reference_mv) > 5
+  set held_off = 1
+end
 noise v(held) Vcolumn dec 20 1k 100G
 setplot noise4
 let hold_mv = 1e3 * onoise_total
-echo "hold_noise_mv = $&hold_mv"
+if $held_off = 1
+  echo "hold phase: held more than 5 mV from the reference, no hold-phase noise"
+else
+  echo "hold_noise_mv = $&hold_mv"
+end
 quit
 .endc
 .end

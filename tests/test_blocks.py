@@ -123,22 +123,172 @@ def test_tracking_terms_recover_a_known_error():
     assert notes["tracking_constant_mv"] == pytest.approx(0.05, rel=1e-6)
 
 
+FLAT_HOLD = {"input_v": [0.1, 0.7], "error_mv": [0.0, 0.0]}
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_kick_terms_by_segment_mean(order):
-    # held 1.35 mV short of 0.7 V at the fine strobe, with segment 7's mean tap 37.5 mV below it
-    steps = [(0.1, 0.1001, 0.1), (0.7, 0.69865, 0.7)][::order]
-    terms = blocks.kick_terms(TAPS, steps)
-    assert terms["level_v"] == pytest.approx([0.1 + 4 * LSB, 0.1 + 60 * LSB])
-    assert terms["share"] == pytest.approx([0.1 / 37.5, 1.35 / 37.5])
+def test_kick_terms_by_direction(order):
+    # code 17 (2.5 LSB below T20) ends 0.1 mV high, code 22 (2.5 LSB above it) 0.8 mV low: 0.1 / 23.4375
+    # pushed up and 0.8 / 23.4375 pulled down; at 0.1 V and 0.7 V held is 37.5 mV from the mean tap
+    steps = [(0.1, 0, 0.1001), (0.7, 7, 0.69865),
+             (0.1 + 17.5 * LSB, 2, 0.1 + 17.5 * LSB + 1e-4), (0.1 + 22.5 * LSB, 2, 0.1 + 22.5 * LSB - 8e-4)][::order]
+    terms = blocks.kick_terms(TAPS, FLAT_HOLD, steps)
+    assert terms["pushed_up_level_v"] == pytest.approx([0.1 + 4 * LSB, 0.1 + 20 * LSB])
+    assert terms["pushed_up_share"] == pytest.approx([0.1 / 37.5, 0.1 / 23.4375])
+    assert terms["pulled_down_level_v"] == pytest.approx([0.1 + 20 * LSB, 0.1 + 60 * LSB])
+    assert terms["pulled_down_share"] == pytest.approx([0.8 / 23.4375, 1.35 / 37.5])
 
 
-def test_kick_terms_take_the_segment_of_the_target():
-    # held squeezed to 0.51 V on the way to 0.7 V still takes segment 7's taps
-    terms = blocks.kick_terms(TAPS, [(0.7, 0.509, 0.51)])
-    assert terms["level_v"] == pytest.approx([0.1 + 60 * LSB])
-    assert terms["share"] == pytest.approx([-1.0 / (0.1 + 60 * LSB - 0.51) * 1e-3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_terms_against_the_kick_free_level(sign):
+    # A static error of 0.3 mV at code 41 is no kick: held there reads zero share, and a sign of the
+    # error read the wrong way round would show as 2 x 0.3 / 23.4 mV.
+    level = 0.1 + 41.5 * LSB
+    hold_error = {"input_v": [0.1, 0.7], "error_mv": [0.3 * sign, 0.3 * sign]}
+    steps = [(level, 5, level + 0.3e-3 * sign), (0.7, 7, 0.7 + 0.3e-3 * sign)]
+    terms = blocks.kick_terms(TAPS, hold_error, steps)
+    assert terms["pushed_up_share"] == pytest.approx([0.0], abs=1e-12)
+    assert terms["pulled_down_share"] == pytest.approx([0.0], abs=1e-12)
+    # against held at the end of the conversion, carrying 0.3 mV of slow kick, the share is not zero
+    terms = blocks.kick_terms(TAPS, FLAT_HOLD, steps)
+    assert terms["pushed_up_share"][0] == pytest.approx(0.3e-3 * sign / (0.1 + 44 * LSB - level))
 
 
-def test_kick_terms_need_held_away_from_the_mean_tap():
+def test_kick_terms_take_the_selected_segment():
+    # held squeezed to 0.51 V on the way to 0.7 V still takes segment 7's taps, and is pushed up
+    terms = blocks.kick_terms(TAPS, FLAT_HOLD, [(0.51, 7, 0.511), (0.7, 7, 0.7)])
+    assert terms["pushed_up_level_v"] == pytest.approx([0.1 + 60 * LSB])
+    assert terms["pushed_up_share"] == pytest.approx([1.0e-3 / (0.1 + 60 * LSB - 0.51)])
+
+
+def test_kick_terms_fail_without_both_directions_or_near_the_mean_tap():
     with pytest.raises(blocks.BlockRunError, match="mean tap"):
-        blocks.kick_terms(TAPS, [(0.1, 0.4, 0.1 + 4 * LSB)])
+        blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1 + 4 * LSB, 0, 0.14), (0.7, 7, 0.7)])
+    with pytest.raises(blocks.BlockRunError, match="pulled down"):
+        blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1, 0, 0.1), (0.1 + 17.5 * LSB, 2, 0.264)])
+    with pytest.raises(blocks.BlockRunError, match="two steps"):
+        blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1, 0, 0.1), (0.1 + 1.5 * LSB, 0, 0.114), (0.7, 7, 0.7)])
+
+
+def settling_figures(**changes):
+    figures = {"up_fine": 0.699, "down_fine": 0.1001}
+    for code in blocks.KICK_CODES:
+        figures.update({f"code{code}_fine": 0.1 + (code + 0.5) * LSB, f"code{code}_segment": 1.0, f"code{code}_hot": 1.0})
+    figures.update(changes)
+    return figures
+
+
+def test_kick_steps_read_the_four_codes():
+    steps = blocks.kick_steps(settling_figures())
+    assert [segment for _, segment, _ in steps] == [0, 7, 2, 2, 5, 5]
+    assert [(level - 0.1) / LSB for level, _, _ in steps[2:]] == pytest.approx([17.5, 22.5, 41.5, 46.5])
+    assert blocks.KICK_CODES == (17, 22, 41, 46)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"code22_segment": 0.0}, "code 22 did not select segment 2"),
+    ({"code41_hot": 2.0}, "code 41 did not select segment 5"),
+    ({"code46_hot": 0.0}, "code 46"),
+])
+def test_kick_steps_refuse_a_wrong_segment(changes, words):
+    with pytest.raises(blocks.BlockRunError, match=words):
+        blocks.kick_steps(settling_figures(**changes))
+
+
+def test_kick_steps_refuse_a_missing_figure():
+    figures = settling_figures()
+    del figures["code17_fine"]
+    with pytest.raises(blocks.BlockRunError, match="code17_fine"):
+        blocks.kick_steps(figures)
+
+
+# hold amplifier noise
+
+def test_hold_noise_takes_away_the_kt_over_c():
+    kt_over_c_mv = 1e3 * np.sqrt(1.380649e-23 * 300.15 / 0.5e-12)
+    figures = {"track_noise_mv": 0.3, "hold_noise_mv": 0.4, "held_from_reference_mv": -0.29}
+    assert blocks.hold_noise_terms(figures, 27.0) == pytest.approx(np.sqrt(0.25 - kt_over_c_mv**2), rel=1e-9)
+
+
+@pytest.mark.parametrize("distance_mv", [5.2, -5.2])
+def test_hold_noise_refuses_held_off_the_reference(distance_mv):
+    figures = {"track_noise_mv": 0.3, "hold_noise_mv": 0.4, "held_from_reference_mv": distance_mv}
+    with pytest.raises(blocks.BlockRunError, match="more than 5 mV"):
+        blocks.hold_noise_terms(figures, 27.0)
+
+
+def test_hold_noise_needs_every_figure():
+    # the deck withholds the hold-phase figure when held is off the reference
+    with pytest.raises(blocks.BlockRunError, match="hold_noise_mv"):
+        blocks.hold_noise_terms({"track_noise_mv": 0.3, "held_from_reference_mv": 0.1}, 27.0)
+    with pytest.raises(blocks.BlockRunError, match="held_from_reference_mv"):
+        blocks.hold_noise_terms({"track_noise_mv": 0.3, "hold_noise_mv": 0.4}, 27.0)
+
+
+def test_hold_noise_deck_holds_held_with_a_servo():
+    text = blocks.bench_text("hold_noise")
+    assert "Lservo held servo 1G" in text and "Vshift servo sum 0" in text
+    assert "klu" not in text.lower()
+
+
+# comparator offsets
+
+def offset_figures(fine_trip_mv, coarse_trip_mv, t32=0.4002):
+    figures = {f"v({name})": 0.1 + k * LSB for k, name in enumerate(blocks.TAP_NAMES)}
+    figures.update({"v(t32)": t32, "v(c32)": 0.4047, "fine_trip_mv": fine_trip_mv, "coarse_trip_mv": coarse_trip_mv})
+    return figures
+
+
+def test_trip_offsets_are_taken_against_t32():
+    fine, coarse, taps, c32 = blocks.trip_offsets(offset_figures(1.2, -0.3), (1.0, 0.0), 4.0, 6, "run")
+    assert fine == pytest.approx(1.2 - 0.2) and coarse == pytest.approx(-0.3 - 0.2)
+    assert len(taps) == 65 and taps[32] == 0.4002 and c32 == 0.4047
+
+
+@pytest.mark.parametrize("trips, name", [((5.2, 0.2), "fine"), ((1.2, -3.8), "coarse")])
+def test_trip_offsets_refuse_the_window_edge(trips, name):
+    # the last bin of +-4 mV in 6 steps is 0.125 mV wide
+    with pytest.raises(blocks.BlockRunError, match=f"{name} comparator"):
+        blocks.trip_offsets(offset_figures(*trips), (1.0, 0.0), 4.0, 6, "run")
+
+
+def test_trip_offsets_need_the_taps():
+    figures = offset_figures(1.2, 0.3)
+    del figures["v(t17)"]
+    with pytest.raises(blocks.BlockRunError, match="v\\(t17\\)"):
+        blocks.trip_offsets(figures, (1.0, 0.0), 4.0, 6, "run")
+
+
+def test_offsets_deck_puts_the_coarse_comparator_on_the_tap():
+    text = blocks.offsets_text((0.9, 0.8), 4.0, 6, "100p")
+    assert "Xcoarse t32 held_coarse" in text and "Xmux" in text
+    assert "let fine_centre = 0.9m + v(t32) - 0.4" in text and "let coarse_centre = 0.8m + v(t32) - 0.4" in text
+    assert "while step < 6" in text and "tran 20p 40n 0 100p" in text
+    assert "resolve_ns" not in text
+    # coarse phases on the coarse comparator, fine ones left on the fine comparator
+    assert "Vstrobe_coarse strobe_coarse_source 0 pulse(0 {vdd} 22.5n" in text
+    assert "Vstrobe strobe_source 0 pulse(0 {vdd} 37.5n" in text
+
+
+def test_hold_sample_deck_stops_after_the_column_sample():
+    text = blocks.hold_sample_text()
+    assert ".tran 0.1n 80n 0 0.2n" in text
+    assert [line.split()[2] for line in text.splitlines() if line.startswith(".meas")] == ["held_column", "column_error_mv"]
+
+
+# ladder mismatch
+
+def test_ladder_unit_sigma_recovers_the_drawn_sigma():
+    from adc_model import parameters_from_dict
+    import json
+    data = json.loads((blocks.ROOT / "tests/cases/model_ideal.json").read_text())
+    data["ladder_unit_sigma"] = 0.01
+    model = parameters_from_dict(data)
+    from adc_model.dies import ladder_errors_v
+    errors, _ = ladder_errors_v(model, np.random.default_rng(11).standard_normal((30, 65)))
+    # a common current through the ladder does not count
+    samples = (np.array(TAPS) + errors) * 1.02
+    assert blocks.ladder_unit_sigma(TAPS, samples) == pytest.approx(0.01, rel=0.05)
+    assert blocks.ladder_unit_sigma(TAPS, np.tile(TAPS, (30, 1))) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(blocks.BlockRunError, match="two samples"):
+        blocks.ladder_unit_sigma(TAPS, [TAPS])

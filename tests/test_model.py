@@ -25,6 +25,7 @@ from adc_model import (
     worst,
     yield_run,
 )
+from adc_model.dies import draw_dies, ladder_errors_v
 from adc_model.front_end import sampling_noise_v_rms
 from adc_model.logic import encoder, segment_decoder
 from adc_model.spectrum import sndr_db
@@ -251,20 +252,43 @@ def test_coarse_lag_inside_and_beyond_the_overlap():
     assert moved[8 - 1] == pytest.approx(IDEAL_LEVELS[8 - 1], abs=1e-12)
 
 
-def test_fine_kick_moves_transitions_inside_a_segment():
-    # 3% of (mean tap - held) on held at the strobe: T(8s + j) moves by 0.03 (j - 4) LSB / 0.97
-    params = parameters(fine_kick={"level_v": [0.1, 0.7], "share": [0.03, 0.03]})
+def kick(up, down, up_levels=(0.1, 0.7), down_levels=(0.1, 0.7)):
+    up, down = np.broadcast_to(up, len(up_levels)), np.broadcast_to(down, len(down_levels))
+    return {"pushed_up_level_v": list(up_levels), "pushed_up_share": list(up),
+            "pulled_down_level_v": list(down_levels), "pulled_down_share": list(down)}
+
+
+@pytest.mark.parametrize("up, down", [(0.01, 0.03), (0.03, 0.01), (-0.02, 0.03), (0.0, 0.03)])
+def test_fine_kick_by_direction(up, down):
+    # Below the mean tap (j < 4) held is pushed up, above it pulled down: T(8s + j) moves by
+    # share (j - 4) LSB / (1 - share) with the share of its own side.
+    params = parameters(fine_kick=kick(up, down))
     moved = levels(params)
     j = N % 8
     inside = j != 0
-    expected = IDEAL_LEVELS + 0.03 * (j - 4) * LSB / 0.97
+    share = np.where(j < 4, up, down)
+    expected = IDEAL_LEVELS + share * (j - 4) * LSB / (1 - share)
     np.testing.assert_allclose(moved[inside], expected[inside], rtol=0, atol=1e-12)
-    # at a segment edge the coarse bank decides, so the edge stays
-    np.testing.assert_allclose(moved[~inside], IDEAL_LEVELS[~inside], rtol=0, atol=1e-12)
-    # and a conversion agrees on both sides of a moved level
+    # At a segment edge the coarse bank decides, so the edge stays, unless a negative share keeps
+    # fine 0 of the upper segment low above it.
+    edge_v = max(0.0, -up * 4 * LSB / (1 - up))
+    np.testing.assert_allclose(moved[~inside], IDEAL_LEVELS[~inside] + edge_v, rtol=0, atol=1e-12)
+    # and a conversion agrees on both sides of each moved level
     dies = nominal_dies(params)
-    codes = convert(params, dies, [moved[35 - 1] - 1e-6, moved[35 - 1] + 1e-6])[0]
-    assert list(codes) == [34, 35]
+    for n in (33, 35, 37, 38):
+        codes = convert(params, dies, [moved[n - 1] - 1e-6, moved[n - 1] + 1e-6])[0]
+        assert list(codes) == [n - 1, n]
+
+
+def test_fine_kick_interpolated_by_mean_tap():
+    # pushed up: 1% at segment 2's mean tap T20, 4% at segment 5's T44; pulled down: 2% throughout
+    params = parameters(fine_kick=kick([0.01, 0.04], 0.02, up_levels=(0.2875, 0.5125), down_levels=(0.4,)))
+    moved = levels(params)
+    for segment, up in ((0, 0.01), (2, 0.01), (3, 0.02), (5, 0.04), (7, 0.04)):
+        for j, share in ((1, up), (3, up), (5, 0.02), (7, 0.02)):
+            n = 8 * segment + j
+            expected = IDEAL_LEVELS[n - 1] + share * (j - 4) * LSB / (1 - share)
+            assert moved[n - 1] == pytest.approx(expected, abs=1e-12), n
 
 
 def test_conversion_agrees_with_the_static_transfer():
@@ -274,10 +298,13 @@ def test_conversion_agrees_with_the_static_transfer():
         tracking={"previous": 0.004, "slope_mv_per_v_per_ns": 0.0, "value_slope_mv_per_v2_per_ns": 0.0},
         coarse_settling=0.01,
         fine_residue={"constant_mv": 0.3, "self": 0.05, "common": 0.02},
-        fine_kick={"level_v": [0.1, 0.7], "share": [0.005, 0.03]},
+        fine_kick=kick([0.004, -0.01], [0.002, 0.036], up_levels=(0.2875, 0.5125), down_levels=(0.2875, 0.6625)),
+        ladder_unit_sigma=0.01,
     )
     dies = die(params, coarse_mv=[1.0, -2.0, 3.0, -1.0, 0.5, 2.0, -3.0], fine_mv=[0.4, -0.9, 1.3, 0.2, -1.1, 0.7, 0.0, 1.5, -0.6],
                held_mv=0.7)
+    taps_error_v, c32_error_v = ladder_errors_v(params, np.random.default_rng(4).standard_normal((1, 65)))
+    dies = dies.replace(taps_v=dies.taps_v + taps_error_v, c32_v=dies.c32_v + c32_error_v)
     inputs = np.linspace(0.09, 0.71, 6001)
     for previous_v in (None, 0.7, 0.1):
         edges = levels(params, dies, previous_v)
@@ -291,6 +318,7 @@ def test_conversion_agrees_with_the_static_transfer():
                 coarse_offset_v=np.repeat(dies.coarse_offset_v, len(inputs), axis=0),
                 fine_offset_v=np.repeat(dies.fine_offset_v, len(inputs), axis=0),
                 held_offset_v=np.repeat(dies.held_offset_v, len(inputs)),
+                taps_v=np.repeat(dies.taps_v, len(inputs), axis=0),
             )
             codes = convert(params, many, pairs)[:, 1]
         assert np.array_equal(codes, expected)
@@ -318,18 +346,73 @@ def test_comparator_noise_amplitude():
     assert np.mean(codes == 35) == pytest.approx(0.8413, abs=0.01)
 
 
-def test_dies_are_drawn_with_their_sigmas():
+@pytest.mark.parametrize("fine_mv, coarse_mv", [(1.5, 0.9), (0.9, 1.5)])
+def test_dies_are_drawn_with_their_sigmas(fine_mv, coarse_mv):
     params = parameters(
-        comparator={"offset_mean_mv": 0.4, "coarse_offset_mean_mv": -0.3, "offset_sigma_mv": 1.5}, hold_sigma_mv=0.8
+        comparator={"offset_mean_mv": 0.4, "coarse_offset_mean_mv": -0.3, "offset_sigma_mv": fine_mv,
+                    "coarse_offset_sigma_mv": coarse_mv},
+        hold_sigma_mv=0.8, ladder_unit_sigma=0.01,
     )
     run = yield_run(params, dies=4000, seed=5)
     assert np.mean(run.dies.fine_offset_v) == pytest.approx(0.4 * MV, abs=0.03 * MV)
     assert np.mean(run.dies.coarse_offset_v) == pytest.approx(-0.3 * MV, abs=0.03 * MV)
-    offsets = np.concatenate([run.dies.coarse_offset_v + 0.3 * MV, run.dies.fine_offset_v - 0.4 * MV], axis=1)
-    assert np.std(offsets) == pytest.approx(1.5 * MV, rel=0.02)
+    assert np.std(run.dies.fine_offset_v) == pytest.approx(fine_mv * MV, rel=0.02)
+    assert np.std(run.dies.coarse_offset_v) == pytest.approx(coarse_mv * MV, rel=0.02)
     assert np.std(run.dies.held_offset_v) == pytest.approx(0.8 * MV, rel=0.05)
+    # a 1% unit puts 0.6 V x 1% / 16 on T32, and nothing on the references
+    tap_error_v = run.dies.taps_v - params.taps_v
+    assert np.std(tap_error_v[:, 32]) == pytest.approx(0.375 * MV, rel=0.05)
+    assert np.all(tap_error_v[:, [0, 64]] == 0)
+    assert np.std(run.dies.c32_v - params.c32_v) == pytest.approx(0.375 * MV, rel=0.05)
     again = yield_run(params, dies=4000, seed=5)
     assert np.array_equal(again.dies.fine_offset_v, run.dies.fine_offset_v)
+    assert np.array_equal(again.dies.taps_v, run.dies.taps_v)
+
+
+def test_ladder_draws_leave_the_comparator_draws_alone():
+    params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.0,
+                                    "coarse_offset_sigma_mv": 1.0})
+    with_ladder = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.0,
+                                         "coarse_offset_sigma_mv": 1.0}, ladder_unit_sigma=0.01)
+    plain = draw_dies(params, 50, np.random.default_rng(9))
+    drawn = draw_dies(with_ladder, 50, np.random.default_rng(9))
+    assert np.array_equal(plain.fine_offset_v, drawn.fine_offset_v)
+    assert np.array_equal(plain.coarse_offset_v, drawn.coarse_offset_v)
+    assert np.array_equal(plain.taps_v, np.tile(params.taps_v, (50, 1)))
+    assert not np.array_equal(drawn.taps_v, plain.taps_v)
+
+
+def test_ladder_errors_of_one_unit_and_one_half():
+    params = parameters(ladder_unit_sigma=0.01)
+    draws = np.zeros((2, 65))
+    draws[0, 0] = 1.0  # unit T0-T1 1% long
+    draws[1, 32] = 1.0  # the half from T32 to C32, 1% / sqrt(2) long
+    taps_error_v, c32_error_v = ladder_errors_v(params, draws)
+    n = np.arange(65)
+    expected = 0.6 * (np.where(n > 0, n + 0.01, 0) / 64.01 - n / 64)
+    np.testing.assert_allclose(taps_error_v[0], expected, rtol=0, atol=1e-15)
+    assert c32_error_v[0] == pytest.approx(0.6 * (32.51 / 64.01 - 32.5 / 64), abs=1e-15)
+    longer = 0.005 * np.sqrt(0.5)
+    expected = 0.6 * (np.where(n > 32, n + longer, n) / (64 + longer) - n / 64)
+    np.testing.assert_allclose(taps_error_v[1], expected, rtol=0, atol=1e-15)
+    assert c32_error_v[1] == pytest.approx(0.6 * ((32.5 + longer) / (64 + longer) - 32.5 / 64), abs=1e-15)
+
+
+@pytest.mark.parametrize("move_mv", [2.0, -2.0])
+def test_a_die_ladder_moves_its_own_transitions(move_mv):
+    params = parameters()
+    dies = nominal_dies(params)
+    taps = dies.taps_v.copy()
+    taps[0, 35] += move_mv * MV
+    moved = levels(params, dies.replace(taps_v=taps))
+    np.testing.assert_allclose(moved, IDEAL_LEVELS + np.where(N == 35, move_mv * MV, 0.0), rtol=0, atol=1e-12)
+    # T40 moved 12 mV up, beyond T41, holds segment 4 and its code 39 up to itself
+    taps = dies.taps_v.copy()
+    taps[0, 40] += 12 * MV
+    moved = levels(params, dies.replace(taps_v=taps))
+    assert moved[40 - 1] == pytest.approx(0.475 + 12 * MV, abs=1e-12)
+    assert moved[41 - 1] == pytest.approx(0.475 + 12 * MV, abs=1e-12)
+    np.testing.assert_allclose(np.delete(moved, [39, 40]), np.delete(IDEAL_LEVELS, [39, 40]), rtol=0, atol=1e-12)
 
 
 # self-test
@@ -341,6 +424,24 @@ def test_self_test_held_offset(held_lsb, fault):
     test = self_test(params, die(params, held_mv=held_lsb * LSB / MV), np.random.default_rng(3))
     assert test.fault[0] == fault
     assert test.ready[0] != fault
+
+
+@pytest.mark.parametrize("lag_mv, fault", [(75.0, True), (-75.0, False), (-85.0, True), (0.0, False)])
+def test_self_test_coarse_bank_sees_the_lag(lag_mv, fault):
+    # The coarse strobe sees C32 + lag: 75 mV up selects segment 5 (code 39), 75 mV down segment 3,
+    # whose overrange still gives 32, and 85 mV down segment 2 (code 24).
+    params = parameters(coarse_lag_mv=lag_mv)
+    test = self_test(params, nominal_dies(params))
+    assert test.fault[0] == fault
+    assert set(test.codes[0]) == {39 if lag_mv > 70 else 24 if lag_mv < -80 else 32}
+
+
+def test_self_test_coarse_settling_from_the_test_tap():
+    # held steps from mid-range (0.4 V) to C32, 4.7 mV above it: a share of -20 leaves 94 mV to come
+    params = parameters(coarse_settling=-20.0)
+    assert self_test(params, nominal_dies(params)).codes[0, 0] == 8 * 5 - 1
+    params = parameters(coarse_settling=20.0)
+    assert self_test(params, nominal_dies(params)).codes[0, 0] == 8 * 2 - 1 + 9
 
 
 def test_self_test_sees_its_own_path_error():
@@ -433,7 +534,8 @@ def test_nan_cannot_be_ranked(pick):
 
 
 def test_sndr_run_reports_its_lowest_die():
-    params = parameters(noise_mv_rms=1.0, comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5})
+    params = parameters(noise_mv_rms=1.0, comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5,
+                                                      "coarse_offset_sigma_mv": 1.5})
     run = sndr_run(params, dies=6, seed=2)
     assert run.sndr_db == np.min(run.die_sndr_db)
     assert run.die_sndr_db[run.lowest_die] == run.sndr_db
@@ -476,6 +578,14 @@ def test_nan_and_missing_inner_key_fail(tmp_path):
         parameters(tracking={"previous": 0.0})
     with pytest.raises(ParameterError, match="noise_mv_rms"):
         parameters(noise_mv_rms="0.5")
+    with pytest.raises(ParameterError, match="pulled_down_level_v, pulled_down_share"):
+        parameters(fine_kick={"pushed_up_level_v": [0.1], "pushed_up_share": [0.01]})
+    with pytest.raises(ParameterError, match="pushed_up_share has 1 values"):
+        parameters(fine_kick=kick([0.01], 0.02, up_levels=(0.2, 0.5)) | {"pushed_up_share": [0.01]})
+    with pytest.raises(ParameterError, match="pulled_down_level_v must hold rising"):
+        parameters(fine_kick=kick(0.01, [0.02, 0.03], down_levels=(0.5, 0.2)))
+    with pytest.raises(ParameterError, match="ladder_unit_sigma"):
+        parameters(ladder_unit_sigma=-0.01)
 
 
 def command(*arguments):
@@ -506,7 +616,8 @@ def test_command_line_fails_on_a_bad_file(case):
 def test_sndr_at_the_limit_sigma_follows_the_offset_pattern():
     # At 1.5 mV sigma the lowest of 100 dies carries its nine fine offsets in every segment, so its error
     # is about quantisation and the offset pattern's rms added in power.
-    params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5})
+    params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5,
+                                    "coarse_offset_sigma_mv": 1.5})
     run = sndr_run(params, dies=100, seed=2)
     pattern_v = run.offset_rms_v[run.lowest_die]
     expected = 20 * np.log10(0.295 / math.sqrt(2) / math.hypot(LSB / math.sqrt(12), pattern_v))
