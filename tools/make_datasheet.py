@@ -109,6 +109,25 @@ def made_by(row, extracted):
     return f"{bench}, {netlist}"
 
 
+# command benches that run no corner of their own, and what stands in for one
+NO_CORNER = {"sequencer_bench": "", "sequencer_flow": " at the flow's slow and fast corners"}
+
+
+def where_text(row, found, worst):
+    """Where the shown value was made: its corner, every corner when they agree, or the others in brackets."""
+    bench = row["figure"].split(".")[0]
+    if bench in NO_CORNER:
+        return NO_CORNER[bench]
+    corners = [corner for _, corner, _ in found]
+    if len(corners) == 1:
+        return f" at {worst}"
+    unit = row.get("unit", "")
+    if len({value for value, _, _ in found}) == 1:
+        return f" at {', '.join(corners[:-1])} and {corners[-1]}"
+    others = ", ".join(f"{value:.4g} at {corner}" for value, corner, _ in found if corner != worst)
+    return f" at {worst} ({others} {unit})".rstrip()
+
+
 def result_rows(config, name):
     values = values_of(name)
     extracted = drawn_benches(config)
@@ -120,7 +139,7 @@ def result_rows(config, name):
             lines.append(f"| {about} | {limit_text(row)} {row.get('unit', '')} | not measured | | |")
             continue
         value, where, _ = min(found, key=lambda item: margin(row, item[0]))
-        lines.append(f"| {about} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')} at {where} "
+        lines.append(f"| {about} | {limit_text(row)} {row.get('unit', '')} | {value:.4g} {row.get('unit', '')}{where_text(row, found, where)} "
                      f"| {margin(row, value):+.4g} | {made_by(row, extracted)} |")
     return lines
 
