@@ -7,11 +7,12 @@ BLOCKS = ["subranging_adc", "coarse_bank", "fine_bank", "comparator_dummy", "tra
 OUTPUTS = "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(ready) v(vdda)"
 
 
-def deck(schedule, title, prefix="../"):
+def deck(schedule, title, prefix="../", reltol=None):
     period = schedule.period_ns
     pwl = "\n".join(f"+ {time:.4f}n {volts:.6f}" for time, volts in schedule.input_points())
     includes = "\n".join(f".include {prefix}netlist/{block}.spice" for block in BLOCKS)
     first, stop = schedule.first_column_ns, schedule.stop_ns
+    tolerance = f" reltol={reltol:g}" if reltol else ""
     return f"""{title}
 {includes}
 
@@ -48,7 +49,7 @@ Clf fault 0 10f
 * KLU halves the run time of this circuit against the default sparse solver. Bypass keeps a
 * device's last evaluation while its voltages move less than the tolerances, which takes a fifth
 * off the run time; the step limit of 1 ns binds only between clock edges (doc/design_review.rst, R7).
-.options klu bypass=1
+.options klu bypass=1{tolerance}
 .tran 0.5n {stop:.4f}n 0 1n
 .save {OUTPUTS} v(enable) i(Vdda) i(Vrefh) i(Vrefl)
 
