@@ -77,7 +77,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - ``make crossings`` (benches/crossings.toml): every block bench at the four crossings and, at the
        two speed crossings, the staircase. Run; results below. Every block row is met there except
        buffer_stability at ss_passives_low (56.0 deg, track loop) and held_coarse at ss_hot and
-       ff_passives_high (4.57 and 4.63 mV), both listed in signoff/pending. Staircases: 0 code errors at ss_hot and ff_low_supply, ready 0.793 us, 4.45 and 4.59 mW.
+       ff_passives_high (4.57 and 4.63 mV). The reworked hold amplifier (R17, R20) meets both there:
+       62.7 deg, 2.82 and 3.74 mV (results below). Staircases: 0 code errors at ss_hot and ff_low_supply, ready 0.793 us, 4.45 and 4.59 mW.
        The crossings ran on Magic's netlist of the drawn blocks before its fingers were joined and
        before the staircase decks took device bypass (R7); they were not run again after.
    * - R6
@@ -242,6 +243,75 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        signoff prints which cells stay schematic in each run. The extracted bank first failed
        held_settling (2.64 mV at ss, held rail beside held_on); the rails were reordered
        (doc/design_notes.md, Layout).
+   * - R15
+     - model_agreement judged the nine transitions that the model's kick term had been shaped on. Walked
+       the same way at other transitions, the extracted converter put T31 0.225 LSB above the model at ss
+       and 0.175 LSB at tt, and T57 0.175 LSB above it at ss. A read of any code at or above n also
+       counted as crossing T(n).
+     - serious (a specification row met only in-sample)
+     - adc_model/agreement.py keeps one table of every level at which a block run puts held (the
+       calibration set, codes 0, 7, 17, 22, 24, 27, 28, 31, 32, 41, 46, 56 and 63 and the levels 0.1, 0.4
+       and 0.7 V), checks it against the decks themselves, and walks only transitions with neither
+       neighbouring code in it: T4, T9 to T16, T20, T26, T30, T36, T40, T44, T48 to T55 and T58. The
+       parameters and every predicted level are written to the run folder before the walk starts. A read
+       other than n-1 or n fails the bench. Fine 8 decides none of the validation edges, because only
+       T16, T40 and T48 pass the rule and the coarse bank picks the upper segment there; the bench prints
+       that gap at every corner.
+     - model_agreement at tt, ss and ff on the 24 validation transitions: AGREE_RESULT
+   * - R16
+     - The fine capacitors' kick on held seemed to depend on its direction (0.4% of (mean tap - held)
+       left with held pushed up, 3.6% pulled down at ss), held_settling measured it only with the two
+       full-scale steps, where level and direction go together, and read it against held at 39.9 ns.
+     - serious (the model's transitions in half of each segment)
+     - held_settling converts the centres of codes 17 and 22 and of 41 and 46, on both sides of the mean
+       taps T20 and T44, and the model keeps one table of shares for held pushed up and one for held
+       pulled down, read against the input plus track_hold_static's static error. Most of what the first
+       shares held was the ring of R17, not a share.
+     - held_settling at ss with the reworked hold amplifier (model bench, block runs): pushed up -0.58%
+       to -1.22%, pulled down 0.63% to 1.03%, which is about 0.25 mV between held_settling's and
+       track_hold_static's levels rather than a kick; with the old amplifier the same steps gave -2.1% to
+       4.3% (doc/design_notes.md, Model). The shares are judged by the validation walk of R15.
+   * - R17
+     - The static error was one-sided at ss: with every code centre 3 mV lower, codes 12 to 15, 18 to
+       23, 27 to 31, 37 to 40 and 48 read one low, and T31 was about 3.5 mV late.
+     - serious (margin of the codes rows)
+     - Held rang at about 700 MHz for 5 ns after each capacitor landing, because the nulling resistor put
+       the zero below the output pole and left 4 dB of gain margin. The output stage now carries 1.8 mA
+       and the zero sits near 600 MHz (H1 to H5 below): gain margin 8.9 to 15.5 dB at tt, ss and ff.
+     - Own row transition_error (the transistors' worst validation transition against the ideal
+       quantiser, at most 1.6 mV, every corner) from the agreement walk: AGREE_TRANSITION. Own row
+       buffer_gain_margin (at least 6 dB, every corner): 8.9 dB at ss, 10.3 dB at tt, 12.1 dB at ff.
+   * - R18
+     - hold_noise ran its hold phase with Vtrack at 0, where sum has no DC path, so .noise linearised an
+       open amplifier and gave 0.031 mV rms at held, below the kT/C of held's own load.
+     - moderate (the noise estimate of the model and the datasheet)
+     - A 1 GH inductor from held to sum closes the loop at DC only, the deck prints held's operating
+       point, and the block run refuses the figure when held is more than 5 mV from the reference.
+     - hold_noise at ss with the reworked amplifier: held 0.25 mV from the reference, 0.43 mV rms at
+       held in hold and 0.22 mV across C_H in track (estimates from .noise, schematic); 0.59 mV rms in
+       hold with the old amplifier.
+   * - R19
+     - The model's sigmas came from ten samples, the coarse comparators took the fine comparator's sigma
+       at fine timing, the coarse run kept the multiplexer in series, and the ladder's mismatch was left
+       out.
+     - moderate (yield row)
+     - 30 fixed-seed samples of one deck that bisects a fine comparator through the multiplexer with the
+       fine phases and a coarse comparator straight on T32 with the coarse phases, and reads the ladder's
+       taps; the kit's res_high_po mismatch section draws each die's units.
+     - model bench at ss (seeds 1001 to 1030): fine 0.345 mV, coarse 0.445 mV, held error 0.070 mV,
+       ladder unit 1.02% (T32 0.45 mV sigma); yield 100% of 1,000 dies, lowest SNDR of 100 dies
+       37.19 dB (reworked amplifier). Seeds 2001 to 2030 give 0.567 mV for the fine comparator, which
+       keeps the yield at 100% (doc/design_notes.md, Model).
+   * - R20
+     - The hold amplifier missed two crossings after three Miller-capacitor sizings: 56.0 deg at
+       ss_passives_low, and held 4.57 and 4.63 mV off at the coarse strobe at ss_hot and
+       ff_passives_high.
+     - moderate (rows outside the specification's corners)
+     - The output stage and zero of R17, the tail at 250 uA to lower the crossing, and S_fb at W = 4 um
+       for the track loop's own pole-zero pair (H1 to H5 below).
+     - Crossing runs (benches/crossings.toml, schematic hold amplifier, extracted banks): buffer_stability
+       62.7 deg at ss_passives_low, 68.3 at ff_low_supply, 76.7 at ss_hot, 82.0 at ff_passives_high;
+       held_coarse 2.82, 0.42, 0.34 and 3.74 mV. Both crossing rows are closed (R5).
 
 Review of the flip-around front end
 -----------------------------------
@@ -554,7 +624,72 @@ track-and-hold benches, the ladder and the logic are schematic.
      - not run
      - not run
 
-Two rows miss at the crossings, and both stand in signoff/pending with their figures:
+The table above is the hold amplifier before its rework. With the reworked amplifier (1.8 mA output
+stage, 0.5 kOhm zero resistor, 250 uA tail, S_fb at W = 4 um) the benches that it moves were run again at
+the four crossings (signoff sim of benches/crossings.toml, schematic hold amplifier, extracted banks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_hot
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - th_residual (1.0 mV)
+     - 0.163
+     - not run
+     - not run
+     - not run
+   * - th_column_error (1.0 mV)
+     - 0.162
+     - 0.075
+     - 0.263
+     - -0.082
+   * - th_path_match (0.3 mV)
+     - 0.047
+     - 0.076
+     - 0.056
+     - 0.073
+   * - th_static_error (1.2 mV)
+     - 0.421
+     - 0.310
+     - 0.486
+     - 0.268
+   * - held_settling (1.5 mV)
+     - 0.153
+     - 0.077
+     - 0.111
+     - 0.299
+   * - held_coarse (4 mV)
+     - 2.82
+     - 0.42
+     - 0.34
+     - 3.74
+   * - th_reference_move (0.05 mV)
+     - 0.004
+     - 0.014
+     - 0.021
+     - 0.008
+   * - buffer_stability (60 deg), worst case
+     - 76.7
+     - 68.3
+     - 62.7 (track)
+     - 82.0
+   * - buffer_gain_margin (6 dB), worst case
+     - 9.6
+     - 12.2
+     - 10.3
+     - 10.6
+   * - staircase code errors (0), ready, power
+     - 0, 0.793 us, 5.99 mW
+     - 0, 0.793 us, 6.06 mW
+     - not run
+     - not run
+
+Every row is met at every crossing. The comparator, the ladder and the logic did not change, so
+autozero_loop, comparator_offset, the fine-bank run, logic_decode and the ladder run were not run again.
+Before the rework two rows missed at the crossings:
 
 - buffer_stability at ss_passives_low: the track loop has 56.0 deg. Slow devices lower the output
   pole while the low MIM corner shrinks the Miller capacitor, so the loop crosses unity at 219 MHz instead

@@ -92,6 +92,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **CI over its CPU budget again.** With the model bench, its faulted rerun, the agreement bench at three corners and the sequencer's flow, two CI runs of the same code on 8 cores took 193.9 and 219.9 CPU-minutes, against about 200. The agreement walk took the plan's 58 minutes down to about 30, but the staircases still cost about 116 minutes and the new benches about 55. Not mended in this landing; the next cut belongs in the staircases and the agreement's 0.885 us start-up.
 
+**Staircases over the CPU budget with the longer model runs.** The agreement walk over 24 transitions and the model's 30 samples add about 40 CPU-minutes to CI, and the four staircases were already 116 of its minutes. A step limit of 2 ns instead of 1 ns changed nothing (1,402 against 1,381 CPU-seconds at tt, the same codes). A relative tolerance of 2e-3 instead of the default 1e-3 took 1,109 CPU-seconds, a fifth less, with every code the same, ready within 2 ps and the analog power 6.415 against 6.396 mW (staircase, tt, the three runs side by side). Every staircase input sits 4.69 mV from its transitions, so the staircase decks now carry reltol=2e-3. The agreement walk resolves 0.05 LSB (0.47 mV) and keeps the default. ngspice holds trtol at 1 while a d_cosim device is present, and `.options xtrtol=7` (the analog default) with reltol=2e-3 cut the tt staircase to 586 CPU-seconds, but ready never rose in that run, so neither deck uses it.
+
 ## Layout
 
 **Devices missing from the first drawing.** Magic was given the device list by a relative path while it ran in another folder, so it drew nothing. layout/fine_bank.py passes absolute paths.
@@ -144,3 +146,9 @@ The share depends on the level at least as much as on the direction. At ss neith
 **Self-test without the coarse lag.** The self-test handed held to the coarse bank as it is at the fine strobe, on the reasoning that the test tap does not move. In the flip-around stage held still steps from the reference to the sample in every hold phase, so the coarse strobe sees the same lag as for a column sample. The self-test now adds front_end's coarse settling for C32. At ss the lag there is 0.16 mV, well inside the overlap, so no die's verdict changes (model bench, ss).
 
 **Taps missing from the offsets deck.** The first combined deck read no ladder tap from its operating point, because its `save` came before `op` and kept only the four vectors of the bisection. Its bisection variables, set while the operating point's plot was current, were also unknown once the first transient ran. The deck now saves after the operating point and sets its variables in the constant plot.
+
+**Agreement judged where the model was fitted.** The agreement bench walked T1, T8, T16, T24, T32, T40, T48, T56 and T63, the transitions that the kick term had been shaped on, and took any code at or above n as crossing T(n). Walked the same way at other transitions, T31 came out 0.225 LSB above the model at ss (design review, R15). The bench now keeps a calibration set, every level at which a block run that the model is fitted on puts held or a comparator's input, checks the block runs' decks against it, and walks 24 transitions that lie next to no calibration code (adc_model/agreement.py lists both sets and the fine comparator that decides each transition). The parameters and the predicted levels are written to the run folder before the converter starts, and a code other than n-1 or n while walking T(n) fails the bench. On the model of this tree the worst transition is T30, 0.125 LSB above the model at tt and 0.225 LSB at ss, so the model_agreement row is met at tt and missed at ss (signoff sim of model_agreement, extracted).
+
+**Transitions late towards the top of each segment.** Over the same 24 transitions every level of the converter lies above the ideal quantiser, by 0.21 to 1.90 mV at tt and 0.09 to 3.32 mV at ss, both worst at T30, against the 1.6 mV of the transition_error row (signoff sim of model_agreement, extracted). Against the model, segment 1 at ss reads +0.075 LSB at fine 1 to 5 and +0.125 LSB at fine 6 and 7, T30 (fine 6 of segment 3) +0.225 LSB, while segment 6 stays within 0.025 LSB. The pattern follows the direction of the fine capacitors' kick. Above its segment's mean tap, held is pulled down and recovers through the hold amplifier's PMOS load, which is slow, but the model takes the share at the lower segments mostly from the step to 0.1 V, where held is pushed up (design review, R16). The static error is one-sided for the same reason (R17). The fix is the share by the sign of (mean tap - held), from held_settling's steps either side of a segment's mean tap, and a hold amplifier that sinks the kick as well as it sources it.
+
+**Agreement walk over its CPU share.** With 24 transitions the bench took 1,279 CPU-seconds at tt and 1,583 at ss, against 745 s at tt with nine transitions and about 900 s that CI can give it at each of three corners (signoff sim of model_agreement under /usr/bin/time, two runs side by side on the shared machine). The bench prints where the time goes: at tt 137 s of block runs, 116 s of start-up and 1,016 s of walk over 55 conversions (ss: 129, 124 and 1,320 s over 69). The walk cannot go below two conversions a transition, and one conversion of the whole extracted converter costs 17 to 22 s (ngspice's statistics over 1,345 ns at tt: 10,094 equations, 13,206 time points, two thirds of the time in evaluating devices). The column walk now starts in the conversion after ready rises, two conversions before the staircase's schedule, and once the queue is empty an idle lane takes the next step of a walk still going. Tried and not kept: ngspice sets trtol to 1 whenever the d_cosim device is present, which is why trtol = 10 made no difference on the staircases, and its option xtrtol = 7 took a third off each conversion (12 s against 19 s, side by side) but moved the code read at the model's T1 from 0 to 1, a shift inside the 0.05 LSB step that the walk resolves. Not mended in this change: three corners now cost about 70 CPU-minutes, where nine transitions cost about 37.
