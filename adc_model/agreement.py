@@ -16,6 +16,8 @@ level at which a block run that the model is fitted on puts held or a comparator
   reads, but held still sits there for a conversion, so it counts.
 - comparator_offset, with the fine and with the coarse phases: the tap T32, with held bisected within
   8 mV of it (codes 31 and 32).
+- fine_bank_offsets: fine 0, 4 and 8 of the whole bank, each with its tap moved onto T32's level by
+  lowering both references, and held bisected within 8 mV of 0.4 V as in comparator_offset.
 - comparator_noise and hold_noise: held and the column at 0.4 V.
 
 The sine run of track_hold_sine sweeps every level, but it gives only the tracking terms (the held error
@@ -33,10 +35,8 @@ the coarse bank flips below both fine levels, by fine 8 of segment k-1 when it f
 coarse comparator itself when it flips between them. The nominal die's coarse bank says which, at the
 model's level of each edge. Below mid-scale the only validation edge is T16, so fine 0 and fine 8 can never
 both be reached there. Above it T40 and T48 share the coarse bank's bias, so they give the same one or
-none. With the present parameters the coarse flip lies below both fine levels at tt, so fine 0 decides
-every edge, and at ss the kick moves the two fine levels of T40 and T48 about 1 mV either side of the tap,
-so the coarse flip falls between them. Fine 8 is reached in neither half. The bench prints each position
-that a half misses and the decision that took its place."""
+none. Which it is depends on the corner's parameters, so the bench prints the comparator that decides
+each walked transition, and each position that a half misses with the decision that took its place."""
 
 import argparse
 import json
@@ -405,6 +405,10 @@ class PipeSimulator:
         self.command(f"stop when time > {time_ns:.4f}n")
         lines = self.command("resume" if self.started else "run")
         self.started = True
+        # an XSPICE model that cannot load leaves its instance dead while the run goes on
+        failed = [line.strip() for line in lines if "failed to load" in line or "Cannot open shared library" in line]
+        if failed:
+            raise blocks.BlockRunError(f"{failed[0]} (see {self.log.name})")
         if not any("condition met" in line for line in lines):
             raise blocks.BlockRunError(f"the run did not reach {time_ns:.1f} ns, see {self.log.name}")
 

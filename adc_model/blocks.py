@@ -298,6 +298,82 @@ def comparator_offsets(space, seed=None, centre_mv=(0.0, 0.0), half_window_mv=8.
     return trip_offsets(figures, centre_mv, half_window_mv, steps, name)
 
 
+# The fine comparators in their bank. With held at a fine comparator's own tap, the other eight
+# plates land on held from taps up to four LSB away, and a decision in the bank came out up to 2 mV
+# from the lone comparator's, in step with the comparator's place in the bank (doc/design_notes.md,
+# Model). The whole fine bank sits on the multiplexer's lines, and the ladder's references are lowered
+# by j LSB, so that fine j's tap lies on T32's level (0.4 V) with the other taps round it as in the
+# converter at T(8s + j). Held is bisected in the window of comparator_offset about 0.4 V, so every
+# level that held takes stays in the model's calibration set.
+BANK_POSITIONS = (0, 4, 8)
+BANK_DUT = """Xbank line line1 line2 line3 line4 line5 line6 line7 line8 held az_b tap_on held_on strobe
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 nbias vdda 0 fine_bank
+* encoder inputs and wire estimates
+""" + "".join(f"Cout{j} out{j} 0 7f\n" for j in range(9))
+BANK_CONTROL = """.control
+save {saves} vdda
+{bisections}
+quit
+.endc
+.end
+"""
+BANK_BISECTION = """alterparam ref_shift = {shift}
+reset
+op
+let tap = v(t{tap})
+set tap = $&tap
+setplot const
+let low = $tap - 0.4 - {half_window_mv}m
+let high = $tap - 0.4 + {half_window_mv}m
+let step = 0
+while step < {steps}
+  let middle = (low + high)/2
+  alterparam held_offset = $&middle
+  reset
+  tran 20p 40n 0 {step_limit}
+  let last = length(v(out{position})) - 1
+  if v(out{position})[last] > v(vdda)[last]/2
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let bank_trip = 500*(low + high) - 1000*($tap - 0.4)
+echo "bank_trip{position}_mv = $&bank_trip"
+"""
+
+
+def bank_text(half_window_mv=8.0, steps=8, step_limit="50p"):
+    text = bench_text("comparator_offset")
+    netlist, found, _ = text.partition("\n.control")
+    lone = FINE_DUT + "\n* encoder input and wire estimate\nXload out vddd 0 0 vddd vddd load_out sky130_fd_sc_hd__nand2_1\nCout out 0 5f\n"
+    references = "Vrefl vrefl 0 0.1\nVrefh vrefh 0 0.7\n"
+    include = ".include ../netlist/comparator.spice\n"
+    if not found or lone not in netlist or references not in netlist or include not in netlist:
+        raise BlockRunError("benches/comparator_offset.sp has changed shape: no lone fine comparator, references and includes to replace")
+    netlist = netlist.replace(lone, BANK_DUT).replace(include, include + ".include ../netlist/fine_bank.spice\n")
+    netlist = netlist.replace(references, ".param ref_shift=0\nVrefl vrefl 0 {0.1-ref_shift}\nVrefh vrefh 0 {0.7-ref_shift}\n")
+    bisections = "".join(BANK_BISECTION.format(shift=position * LSB, tap=32 + position, position=position,
+                                               half_window_mv=half_window_mv, steps=steps, step_limit=step_limit)
+                         for position in BANK_POSITIONS)
+    saves = " ".join(f"out{position}" for position in BANK_POSITIONS)
+    return netlist + "\n" + BANK_CONTROL.format(saves=saves, bisections=bisections)
+
+
+def bank_offsets(space, lone_offset_mv, half_window_mv=8.0, steps=8):
+    """Each fine comparator's decision in the bank against the lone comparator's offset (mV), j = 0..8,
+    interpolated between the positions that the bank run bisects."""
+    figures = space.run("fine_bank_offsets", bank_text(half_window_mv, steps))
+    trips = need(figures, [f"bank_trip{position}_mv" for position in BANK_POSITIONS], "fine_bank_offsets")
+    bin_mv = 2 * half_window_mv / 2**steps
+    for position, trip in zip(BANK_POSITIONS, trips):
+        if abs(trip) > half_window_mv - bin_mv:
+            raise BlockRunError(f"fine_bank_offsets: fine {position}'s decision {trip:.3f} mV from its tap is at the edge of "
+                                f"its window of +-{half_window_mv:g} mV")
+    return [float(value) - lone_offset_mv for value in np.interp(np.arange(9), BANK_POSITIONS, trips)]
+
+
 # held at the coarse and the fine strobe, with both banks switching
 
 # held_settling's column steps to 0.1 V, 0.7 V, 0.1 V and 0.4 V, then takes the centres of these codes,
@@ -496,6 +572,7 @@ def nominal(space, with_tracking=True):
     hold_error, test_error = hold_static(space)
     residue, residue_fit_mv = fine_residue(space, taps)
     offset_mv, coarse_offset_mv, _, _ = comparator_offsets(space)
+    position_mv = bank_offsets(space, offset_mv)
     parameters = {
         "corner": space.corner,
         "temperature_c": space.temperature_c,
@@ -512,7 +589,7 @@ def nominal(space, with_tracking=True):
         "coarse_settling": 0.0,
         "coarse_lag_mv": 0.0,
         "comparator": {"offset_mean_mv": offset_mv, "coarse_offset_mean_mv": coarse_offset_mv,
-                       "offset_sigma_mv": 0.0, "coarse_offset_sigma_mv": 0.0},
+                       "offset_sigma_mv": 0.0, "coarse_offset_sigma_mv": 0.0, "fine_position_mv": position_mv},
         "fine_residue": residue,
         "fine_kick": None,
         "noise_mv_rms": noise(space),

@@ -37,7 +37,7 @@ class Dies:
 def nominal_dies(parameters, count=1):
     return Dies(
         coarse_offset_v=np.full((count, COARSE_COUNT), parameters.coarse_offset_mean_v),
-        fine_offset_v=np.full((count, FINE_COUNT), parameters.offset_mean_v),
+        fine_offset_v=np.tile(parameters.offset_mean_v + parameters.fine_position_v, (count, 1)),
         held_offset_v=np.zeros(count),
         stuck=np.full((count, COMPARATOR_COUNT), FREE, dtype=np.int8),
         taps_v=np.tile(parameters.taps_v, (count, 1)),
@@ -63,7 +63,7 @@ def ladder_errors_v(parameters, draws):
 def draw_dies(parameters, count, rng):
     draws = rng.standard_normal((count, COMPARATOR_COUNT + 1))
     coarse = parameters.coarse_offset_mean_v + parameters.coarse_offset_sigma_v * draws[:, :COARSE_COUNT]
-    fine = parameters.offset_mean_v + parameters.offset_sigma_v * draws[:, COARSE_COUNT:COMPARATOR_COUNT]
+    fine = parameters.offset_mean_v + parameters.fine_position_v + parameters.offset_sigma_v * draws[:, COARSE_COUNT:COMPARATOR_COUNT]
     # The ladder is drawn after the comparators, so that a model without ladder mismatch keeps their draws.
     tap_error_v, c32_error_v = ladder_errors_v(parameters, rng.standard_normal((count, LADDER_UNITS + 1)))
     return Dies(

@@ -26,7 +26,7 @@ LAYOUT = {
     "coarse_settling": None,
     "coarse_lag_mv": None,
     "ladder_unit_sigma": None,
-    "comparator": ("offset_mean_mv", "coarse_offset_mean_mv", "offset_sigma_mv", "coarse_offset_sigma_mv"),
+    "comparator": ("offset_mean_mv", "coarse_offset_mean_mv", "offset_sigma_mv", "coarse_offset_sigma_mv", "fine_position_mv"),
     "fine_residue": ("constant_mv", "self", "common"),
     "fine_kick": ("pushed_up_level_v", "pushed_up_share", "pulled_down_level_v", "pulled_down_share"),
     "noise_mv_rms": None,
@@ -69,6 +69,9 @@ class Parameters:
     coarse_offset_mean_v: float
     offset_sigma_v: float
     coarse_offset_sigma_v: float
+    # fine j's mean in its bank, less offset_mean_v: with held on its own tap the other eight plates
+    # land from taps up to four LSB away, and the decision moves with j
+    fine_position_v: np.ndarray
     residue_constant_v: float
     residue_self: float
     residue_common: float
@@ -169,6 +172,7 @@ def parameters_from_dict(data, source="parameters"):
         coarse_offset_mean_v=_number(data["comparator"]["coarse_offset_mean_mv"], "comparator.coarse_offset_mean_mv") * MV,
         offset_sigma_v=_number(data["comparator"]["offset_sigma_mv"], "comparator.offset_sigma_mv") * MV,
         coarse_offset_sigma_v=_number(data["comparator"]["coarse_offset_sigma_mv"], "comparator.coarse_offset_sigma_mv") * MV,
+        fine_position_v=_numbers(data["comparator"]["fine_position_mv"], "comparator.fine_position_mv", 9) * MV,
         residue_constant_v=_number(data["fine_residue"]["constant_mv"], "fine_residue.constant_mv") * MV,
         residue_self=_number(data["fine_residue"]["self"], "fine_residue.self"),
         residue_common=_number(data["fine_residue"]["common"], "fine_residue.common"),

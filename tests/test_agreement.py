@@ -394,3 +394,14 @@ def test_pipe_simulator_stops_alters_and_reads(tmp_path):
         assert 0.0 <= simulator.cpu_s() < 60.0
     finally:
         simulator.close()
+
+
+def test_pipe_simulator_fails_on_a_library_that_cannot_load(tmp_path):
+    deck = tmp_path / "pipe_missing_library.sp"
+    shutil.copy(CASES / "pipe_missing_library.sp", deck)
+    simulator = agreement.PipeSimulator(deck, tmp_path / "pipe.log")
+    try:
+        with pytest.raises(blocks.BlockRunError, match="no_such_library"):
+            simulator.advance(20.0)
+    finally:
+        simulator.close()

@@ -270,6 +270,43 @@ def test_offsets_deck_puts_the_coarse_comparator_on_the_tap():
     assert "Vstrobe strobe_source 0 pulse(0 {vdd} 37.5n" in text
 
 
+def test_bank_deck_puts_each_bisected_fine_on_t32s_level():
+    text = blocks.bank_text(4.0, 6, "100p")
+    assert "Xbank line line1 line2 line3 line4 line5 line6 line7 line8 held" in text and "Xdut" not in text
+    assert ".include ../netlist/fine_bank.spice" in text
+    assert "Vrefl vrefl 0 {0.1-ref_shift}" in text and "Vrefh vrefh 0 {0.7-ref_shift}" in text
+    for position in blocks.BANK_POSITIONS:
+        assert f"alterparam ref_shift = {position * LSB}" in text
+        assert f"let tap = v(t{32 + position})" in text and f'echo "bank_trip{position}_mv' in text
+    assert text.count("while step < 6") == len(blocks.BANK_POSITIONS) and "tran 20p 40n 0 100p" in text
+    # held stays in comparator_offset's window about 0.4 V
+    assert "Vheld held_source 0 pwl(0 {0.4+held_offset}" in text
+
+
+def test_bank_deck_fails_on_a_bench_of_another_shape(monkeypatch):
+    monkeypatch.setattr(blocks, "bench_text", lambda name: "title\nXdut line held out comparator\n.control\n.endc\n")
+    with pytest.raises(blocks.BlockRunError, match="changed shape"):
+        blocks.bank_text()
+
+
+class BankSpace:
+    def __init__(self, trips):
+        self.trips = trips
+
+    def run(self, name, text, seed=None):
+        return {f"bank_trip{position}_mv": trip for position, trip in zip(blocks.BANK_POSITIONS, self.trips)}
+
+
+def test_bank_offsets_are_interpolated_against_the_lone_comparator():
+    offsets = blocks.bank_offsets(BankSpace([-0.7, 1.3, 3.5]), 0.9)
+    assert offsets == pytest.approx([-1.6, -1.1, -0.6, -0.1, 0.4, 0.95, 1.5, 2.05, 2.6])
+
+
+def test_bank_offsets_refuse_the_window_edge():
+    with pytest.raises(blocks.BlockRunError, match="fine 8"):
+        blocks.bank_offsets(BankSpace([-0.7, 1.3, 7.99]), 0.9)
+
+
 def test_hold_sample_deck_stops_after_the_column_sample():
     text = blocks.hold_sample_text()
     assert ".tran 0.1n 80n 0 0.2n" in text

@@ -124,6 +124,17 @@ def test_fine_offset_moves_its_own_transitions(offset_mv):
     np.testing.assert_allclose(moved, expected, rtol=0, atol=1e-12)
 
 
+def test_fine_positions_move_each_fine_by_its_own_offset():
+    # fine 3's place in the bank alone: the nominal die carries it like a drawn offset
+    position_mv = one_offset(9, 3, 2.0)
+    params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 0.0,
+                                    "coarse_offset_sigma_mv": 0.0, "fine_position_mv": position_mv})
+    expected = IDEAL_LEVELS + np.where(N % 8 == 3, 2.0 * MV, 0.0)
+    np.testing.assert_allclose(levels(params), expected, rtol=0, atol=1e-12)
+    drawn = draw_dies(params, 3, np.random.default_rng(1))
+    np.testing.assert_allclose(drawn.fine_offset_v, np.tile(np.array(position_mv) * MV, (3, 1)), rtol=0, atol=1e-15)
+
+
 def test_fine_zero_offset_moves_segment_edges_up_only():
     params = parameters()
     raised = levels(params, die(params, fine_mv=one_offset(9, 0, 2.0)))
@@ -350,7 +361,7 @@ def test_comparator_noise_amplitude():
 def test_dies_are_drawn_with_their_sigmas(fine_mv, coarse_mv):
     params = parameters(
         comparator={"offset_mean_mv": 0.4, "coarse_offset_mean_mv": -0.3, "offset_sigma_mv": fine_mv,
-                    "coarse_offset_sigma_mv": coarse_mv},
+                    "coarse_offset_sigma_mv": coarse_mv, "fine_position_mv": [0.0] * 9},
         hold_sigma_mv=0.8, ladder_unit_sigma=0.01,
     )
     run = yield_run(params, dies=4000, seed=5)
@@ -371,9 +382,9 @@ def test_dies_are_drawn_with_their_sigmas(fine_mv, coarse_mv):
 
 def test_ladder_draws_leave_the_comparator_draws_alone():
     params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.0,
-                                    "coarse_offset_sigma_mv": 1.0})
+                                    "coarse_offset_sigma_mv": 1.0, "fine_position_mv": [0.0] * 9})
     with_ladder = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.0,
-                                         "coarse_offset_sigma_mv": 1.0}, ladder_unit_sigma=0.01)
+                                         "coarse_offset_sigma_mv": 1.0, "fine_position_mv": [0.0] * 9}, ladder_unit_sigma=0.01)
     plain = draw_dies(params, 50, np.random.default_rng(9))
     drawn = draw_dies(with_ladder, 50, np.random.default_rng(9))
     assert np.array_equal(plain.fine_offset_v, drawn.fine_offset_v)
@@ -535,7 +546,7 @@ def test_nan_cannot_be_ranked(pick):
 
 def test_sndr_run_reports_its_lowest_die():
     params = parameters(noise_mv_rms=1.0, comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5,
-                                                      "coarse_offset_sigma_mv": 1.5})
+                                                      "coarse_offset_sigma_mv": 1.5, "fine_position_mv": [0.0] * 9})
     run = sndr_run(params, dies=6, seed=2)
     assert run.sndr_db == np.min(run.die_sndr_db)
     assert run.die_sndr_db[run.lowest_die] == run.sndr_db
@@ -617,7 +628,7 @@ def test_sndr_at_the_limit_sigma_follows_the_offset_pattern():
     # At 1.5 mV sigma the lowest of 100 dies carries its nine fine offsets in every segment, so its error
     # is about quantisation and the offset pattern's rms added in power.
     params = parameters(comparator={"offset_mean_mv": 0.0, "coarse_offset_mean_mv": 0.0, "offset_sigma_mv": 1.5,
-                                    "coarse_offset_sigma_mv": 1.5})
+                                    "coarse_offset_sigma_mv": 1.5, "fine_position_mv": [0.0] * 9})
     run = sndr_run(params, dies=100, seed=2)
     pattern_v = run.offset_rms_v[run.lowest_die]
     expected = 20 * np.log10(0.295 / math.sqrt(2) / math.hypot(LSB / math.sqrt(12), pattern_v))

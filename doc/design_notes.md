@@ -152,3 +152,5 @@ The share depends on the level at least as much as on the direction. At ss neith
 **Transitions late towards the top of each segment.** Over the same 24 transitions every level of the converter lies above the ideal quantiser, by 0.21 to 1.90 mV at tt and 0.09 to 3.32 mV at ss, both worst at T30, against the 1.6 mV of the transition_error row (signoff sim of model_agreement, extracted). Against the model, segment 1 at ss reads +0.075 LSB at fine 1 to 5 and +0.125 LSB at fine 6 and 7, T30 (fine 6 of segment 3) +0.225 LSB, while segment 6 stays within 0.025 LSB. The pattern follows the direction of the fine capacitors' kick. Above its segment's mean tap, held is pulled down and recovers through the hold amplifier's PMOS load, which is slow, but the model takes the share at the lower segments mostly from the step to 0.1 V, where held is pushed up (design review, R16). The static error is one-sided for the same reason (R17). The fix is the share by the sign of (mean tap - held), from held_settling's steps either side of a segment's mean tap, and a hold amplifier that sinks the kick as well as it sources it.
 
 **Agreement walk over its CPU share.** With 24 transitions the bench took 1,279 CPU-seconds at tt and 1,583 at ss, against 745 s at tt with nine transitions and about 900 s that CI can give it at each of three corners (signoff sim of model_agreement under /usr/bin/time, two runs side by side on the shared machine). The bench prints where the time goes: at tt 137 s of block runs, 116 s of start-up and 1,016 s of walk over 55 conversions (ss: 129, 124 and 1,320 s over 69). The walk cannot go below two conversions a transition, and one conversion of the whole extracted converter costs 17 to 22 s (ngspice's statistics over 1,345 ns at tt: 10,094 equations, 13,206 time points, two thirds of the time in evaluating devices). The column walk now starts in the conversion after ready rises, two conversions before the staircase's schedule, and once the queue is empty an idle lane takes the next step of a walk still going. Tried and not kept: ngspice sets trtol to 1 whenever the d_cosim device is present, which is why trtol = 10 made no difference on the staircases, and its option xtrtol = 7 took a third off each conversion (12 s against 19 s, side by side) but moved the code read at the model's T1 from 0 to 1, a shift inside the 0.05 LSB step that the walk resolves. Not mended in this change: three corners now cost about 70 CPU-minutes, where nine transitions cost about 37.
+
+**The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. The slope itself is the largest part of the transition_error row, which stays in signoff/pending.
