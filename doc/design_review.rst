@@ -255,9 +255,16 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        neighbouring code in it: T4, T9 to T16, T20, T26, T30, T36, T40, T44, T48 to T55 and T58. The
        parameters and every predicted level are written to the run folder before the walk starts. A read
        other than n-1 or n fails the bench. Fine 8 decides none of the validation edges, because only
-       T16, T40 and T48 pass the rule and the coarse bank picks the upper segment there; the bench prints
-       that gap at every corner.
-     - model_agreement at tt, ss and ff on the 24 validation transitions: AGREE_RESULT
+       T16, T40 and T48 pass the rule: on the second attempt's model fine 0 decides all three at tt, fine
+       0 decides T16 and the coarse comparator T40 and T48 at ss, and the coarse comparator decides all
+       three at ff. The bench prints each position that a half misses and what decides in its place.
+     - model_agreement at tt, ss and ff on the 24 validation transitions (signoff sim, extracted
+       comparator and fine bank). First attempt, the kick shares by direction with the reworked hold
+       amplifier (R16, R17): 0.075 LSB at tt, 0.225 LSB at ss (T30), 0.125 LSB at ff. Second attempt, each
+       fine comparator's mean from a bisection inside the whole fine bank (fine_bank_offsets,
+       doc/design_notes.md, Model): 0.125 LSB at tt (T15), 0.175 LSB at ss (T9), 0.125 LSB at ff (T26).
+       Missed at ss; listed in signoff/pending with its best figure. The bank run puts about twice the
+       converter's rise across a segment, and the cause is not found yet.
    * - R16
      - The fine capacitors' kick on held seemed to depend on its direction (0.4% of (mean tap - held)
        left with held pushed up, 3.6% pulled down at ss), held_settling measured it only with the two
@@ -279,7 +286,10 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        the zero below the output pole and left 4 dB of gain margin. The output stage now carries 1.8 mA
        and the zero sits near 600 MHz (H1 to H5 below): gain margin 8.9 to 15.5 dB at tt, ss and ff.
      - Own row transition_error (the transistors' worst validation transition against the ideal
-       quantiser, at most 1.6 mV, every corner) from the agreement walk: AGREE_TRANSITION. Own row
+       quantiser, at most 1.6 mV, every corner) from the agreement walk: 1.63 mV at tt, 3.17 mV at ss,
+       1.54 mV at ff, each at T30 (signoff sim of model_agreement, extracted); missed after one recorded
+       attempt and listed in signoff/pending. The largest part is the fine comparators' decision rising
+       with their place in the bank (doc/design_notes.md, Model). Own row
        buffer_gain_margin (at least 6 dB, every corner): 8.9 dB at ss, 10.3 dB at tt, 12.1 dB at ff.
    * - R18
      - hold_noise ran its hold phase with Vtrack at 0, where sum has no DC path, so .noise linearised an
@@ -300,7 +310,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        taps; the kit's res_high_po mismatch section draws each die's units.
      - model bench at ss (seeds 1001 to 1030): fine 0.345 mV, coarse 0.445 mV, held error 0.070 mV,
        ladder unit 1.02% (T32 0.45 mV sigma); yield 100% of 1,000 dies, lowest SNDR of 100 dies
-       37.19 dB (reworked amplifier). Seeds 2001 to 2030 give 0.567 mV for the fine comparator, which
+       37.19 dB (reworked amplifier), and 36.33 dB with each fine comparator's mean from the bank run
+       (signoff sim of model at ss). Seeds 2001 to 2030 give 0.567 mV for the fine comparator, which
        keeps the yield at 100% (doc/design_notes.md, Model).
    * - R20
      - The hold amplifier missed two crossings after three Miller-capacitor sizings: 56.0 deg at

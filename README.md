@@ -58,7 +58,7 @@ Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_b
 | Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.030 mV at ff (0.017 to 0.030) | held_settling, extracted banks |
 | Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator (Magic's netlist as it is, fingers not joined) |
 
-Every row of the specification is met. signoff/pending holds the two crossing cases that three recorded attempts did not close and finds in the shared plan and tool notes that the project cannot edit. The datasheet (doc/datasheet.md, `make datasheet`) has the same rows with their margins, the power by block, the model's plots and the self-test's coverage.
+Every row of the specification is met but one: model_agreement, judged on 24 transitions that none of the model's block runs has seen, misses at ss (0.175 LSB against 0.15 after two recorded attempts), so signoff/adc.toml ends SIGNOFF OPEN. signoff/pending holds it and the project's own transition_error row, each with its best figure and reason; the crossing cases of the hold amplifier are closed (doc/design_review.rst, R5 and R20). The datasheet (doc/datasheet.md, `make datasheet`) has the same rows with their margins, the power by block, the model's plots and the self-test's coverage.
 
 The drawn blocks pass DRC in KLayout and Magic, LVS and a capacitance-only extraction (`make layout`, signoff/fine_bank.toml): the comparator is 1,540.5 um2 and the fine bank, nine comparators with a dummy at each end, 16,946 um2 (signoff's area figures).
 
@@ -70,7 +70,7 @@ Crossings of the ranges (ss and ff at 1.7 V and 70 C, ss with low passives at -1
 
 The behavioural model (adc_model/) follows the circuit: each fine threshold is its die's ladder tap plus the comparator's residual offset and the fine auto-zero residue, compared with held, which carries the track-and-hold's static error, its tracking error for a moving input, the kick of the fine capacitors landing on it (a share of the distance to their mean tap, with its own table for held pushed up and pulled down), kT/C and the hold amplifier's noise; the coarse bank sees held as it stands at the coarse strobe. The segment register, the encoder's gates with their overrange and clamp, and the self-test are modelled gate by gate. Comparator noise (0.50 mV rms at ss) and the hold amplifier's noise (0.63 mV rms at held, most of it above 100 MHz) are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient (block runs of the model bench at ss, schematic hold amplifier).
 
-Every parameter comes from block runs that the bench itself makes at signoff's corner, on the same extracted comparator and fine bank as the other benches (adc_model/blocks.py): the ladder's operating point, the residual offsets of a fine comparator on T32 through the multiplexer with the fine phases and of a coarse comparator straight on T32 with the coarse phases, bisected in one deck, the track-and-hold's static error and a sine run, held_settling, the fine-residue and noise decks. The model bench (row missing_code_yield and sndr, ss) adds 30 fixed-seed mismatch samples of that deck and of the track-and-hold for the sigmas of the fine and the coarse comparators, the held error and the ladder's units (the kit's res_high_po has a mismatch section, and each sample reads its taps from the deck's operating point), then runs 1,000 dies and the SNDR of 100 dies. The agreement bench (model_agreement, every corner) judges the model only where none of its block runs has put held: it writes the parameters and the nominal die's predicted levels to its run folder first, then runs the whole converter from enable in ngspice's pipe mode, stops in the hold phase of each conversion, and walks 24 validation transitions (T4, T9 to T16, T20, T26, T30, T36, T40, T44, T48 to T55 and T58) from the model's level in 0.05 LSB steps until the code flips. One start-up serves every transition, and a transition near the model costs two conversions. The same walk gives the own row transition_error, the worst of those transitions against the ideal quantiser. The calibration set, the validation rule and the fine comparator that decides each transition are described at the top of adc_model/agreement.py.
+Every parameter comes from block runs that the bench itself makes at signoff's corner, on the same extracted comparator and fine bank as the other benches (adc_model/blocks.py): the ladder's operating point, the residual offsets of a fine comparator on T32 through the multiplexer with the fine phases and of a coarse comparator straight on T32 with the coarse phases, bisected in one deck, each fine comparator's mean in its place in the bank (fine 0, 4 and 8 of the whole fine bank bisected with their taps moved onto T32's level, interpolated between), the track-and-hold's static error and a sine run, held_settling, the fine-residue and noise decks. The model bench (row missing_code_yield and sndr, ss) adds 30 fixed-seed mismatch samples of that deck and of the track-and-hold for the sigmas of the fine and the coarse comparators, the held error and the ladder's units (the kit's res_high_po has a mismatch section, and each sample reads its taps from the deck's operating point), then runs 1,000 dies and the SNDR of 100 dies. The agreement bench (model_agreement, every corner) judges the model only where none of its block runs has put held: it writes the parameters and the nominal die's predicted levels to its run folder first, then runs the whole converter from enable in ngspice's pipe mode, stops in the hold phase of each conversion, and walks 24 validation transitions (T4, T9 to T16, T20, T26, T30, T36, T40, T44, T48 to T55 and T58) from the model's level in 0.05 LSB steps until the code flips. One start-up serves every transition, and a transition near the model costs two conversions. The same walk gives the own row transition_error, the worst of those transitions against the ideal quantiser. The calibration set, the validation rule and the fine comparator that decides each transition are described at the top of adc_model/agreement.py.
 
 The sequencer has a self-checking testbench in Icarus (benches/sequencer_tb.sv) with a reference model of every output at each clock edge: start-up through the bias wait, the first auto-zero and the self-test, two 32s in a row against one, fault after 24 conversions, enable falling mid-conversion, valid, and every phase in its half period, with a count of unknown outputs after reset. flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130hd at 200 MHz with both clock edges, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate, and reads DRC, antenna and unrouted-net counts and each corner's slack with the routed parasitics.
 

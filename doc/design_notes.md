@@ -94,6 +94,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Staircases over the CPU budget with the longer model runs.** The agreement walk over 24 transitions and the model's 30 samples add about 40 CPU-minutes to CI, and the four staircases were already 116 of its minutes. A step limit of 2 ns instead of 1 ns changed nothing (1,402 against 1,381 CPU-seconds at tt, the same codes). A relative tolerance of 2e-3 instead of the default 1e-3 took 1,109 CPU-seconds, a fifth less, with every code the same, ready within 2 ps and the analog power 6.415 against 6.396 mW (staircase, tt, the three runs side by side). Every staircase input sits 4.69 mV from its transitions, so the staircase decks now carry reltol=2e-3. The agreement walk resolves 0.05 LSB (0.47 mV) and keeps the default. ngspice holds trtol at 1 while a d_cosim device is present, and `.options xtrtol=7` (the analog default) with reltol=2e-3 cut the tt staircase to 586 CPU-seconds, but ready never rose in that run, so neither deck uses it.
 
+**Agreement bench reading a dead sequencer.** At ss the agreement bench stopped with "ready is still low after 4 self-test conversions" while the staircase at ss raised ready at 0.793 us. The same stop came from a checkout built with `make drawn` alone, whose build folder had no sequencer library: ngspice printed that d_cosim could not load it, ran on with the instance dead and still reached every stop, and the bench read a converter that never started (run folder of the agreement bench at ss, read line by line). The pipe-mode simulator now fails on ngspice's load error and names the library (tests/test_agreement.py runs a deck with a missing library), and the bench passes at ss once the library is built (`make` builds it before any bench).
+
 ## Layout
 
 **Devices missing from the first drawing.** Magic was given the device list by a relative path while it ran in another folder, so it drew nothing. layout/fine_bank.py passes absolute paths.
@@ -153,4 +155,4 @@ The share depends on the level at least as much as on the direction. At ss neith
 
 **Agreement walk over its CPU share.** With 24 transitions the bench took 1,279 CPU-seconds at tt and 1,583 at ss, against 745 s at tt with nine transitions and about 900 s that CI can give it at each of three corners (signoff sim of model_agreement under /usr/bin/time, two runs side by side on the shared machine). The bench prints where the time goes: at tt 137 s of block runs, 116 s of start-up and 1,016 s of walk over 55 conversions (ss: 129, 124 and 1,320 s over 69). The walk cannot go below two conversions a transition, and one conversion of the whole extracted converter costs 17 to 22 s (ngspice's statistics over 1,345 ns at tt: 10,094 equations, 13,206 time points, two thirds of the time in evaluating devices). The column walk now starts in the conversion after ready rises, two conversions before the staircase's schedule, and once the queue is empty an idle lane takes the next step of a walk still going. Tried and not kept: ngspice sets trtol to 1 whenever the d_cosim device is present, which is why trtol = 10 made no difference on the staircases, and its option xtrtol = 7 took a third off each conversion (12 s against 19 s, side by side) but moved the code read at the model's T1 from 0 to 1, a shift inside the 0.05 LSB step that the walk resolves. Not mended in this change: three corners now cost about 70 CPU-minutes, where nine transitions cost about 37.
 
-**The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. The slope itself is the largest part of the transition_error row, which stays in signoff/pending.
+**The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. This overshoots: the walk now falls against the model from fine 1 to fine 7 (segment 1 at ss: +0.175 to -0.075 LSB; segment 6: +0.025 to -0.175 LSB), so the converter rises across a segment about half as much as the bank run, and model_agreement is 0.125 LSB at tt and ff and 0.175 LSB at ss (signoff sim of model_agreement, extracted). Not mended: the row is in signoff/pending with that figure. One difference between the bank run and the converter is found and not yet understood: in the converter the previous segment stays on the lines until 20 ns while the fine capacitors' tap and held switches are both on, and a bank run with segment 4 selected from 0 ns put every decision outside its +-8 mV window, both with held on 300 Ohm and on 1 Ohm and with the phase drivers in place of the bench's sources (ss, extracted). The rise across a segment is also the largest part of the transition_error row, which stays in signoff/pending.
