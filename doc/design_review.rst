@@ -43,9 +43,14 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        30 ns and leaves about 0.27 mV. If the fine-bank run shows more than 0.3 mV, the ladder current
        rises towards 0.6 mA, which stays inside the power limit.
      - Fine-bank run at tt, ss and ff, at most 0.3 mV: met on the extracted fine bank after the tap path
-       was widened, 0.275 mV at ss, 0.105 mV at tt and 0.054 mV at ff (results below). The agreement bench (model_agreement, every corner) walks T24, T32 and the other
-       segment edges on the whole converter, and the model carries the residue fitted from its own
-       fine_residue run (see the model rows in R7's run).
+       was widened, 0.275 mV at ss, 0.105 mV at tt and 0.054 mV at ff with the first ladder, and
+       0.299 mV at ss, 0.097 mV at tt and 0.050 mV at ff with the widened ladder (results below). That run reads each plate against its own tap, so it misses the residue that all nine
+       comparators sample together. Bisected inside the whole fine bank, that residue moved each fine
+       decision by 0.52 mV a place in the bank at ss, and the ladder's units were widened four times
+       (0.633 mA at tt), which left 0.10 mV a place (fine_bank_offsets at ss, extracted;
+       doc/design_notes.md, Ladder). The model carries each fine comparator's place from that bank run
+       and the residue from its own fine_residue run, and the agreement bench judges both on 24
+       transitions of the whole converter (R15).
    * - R3
      - The self-test needs the code-32 centre to land in code 32. The hold buffer's offset is not
        auto-zeroed, so with 1.5 mV comparator sigma and up to 3.7 mV of static error, 3% to 25% of
@@ -263,8 +268,14 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        amplifier (R16, R17): 0.075 LSB at tt, 0.225 LSB at ss (T30), 0.125 LSB at ff. Second attempt, each
        fine comparator's mean from a bisection inside the whole fine bank (fine_bank_offsets,
        doc/design_notes.md, Model): 0.125 LSB at tt (T15), 0.175 LSB at ss (T9), 0.125 LSB at ff (T26).
-       Missed at ss; listed in signoff/pending with its best figure. The bank run puts about twice the
-       converter's rise across a segment, and the cause is not found yet.
+       Third attempt, a trim of three terms (offset, slope with the place in the bank, slope with the
+       level) fitted on five walks of the converter itself (T18, T23, T28, T42 and T46) before the model
+       was frozen: 0.125, 0.225 (T48) and 0.125 LSB at tt, ss and ff; not kept (doc/design_notes.md,
+       Model). The rise across a segment came from the ladder (R2, R17), and with the ladder widened the
+       model of the second attempt, bank run included, lies within 0.075 LSB of the converter at tt, ss
+       and ff over the 24 validation transitions (signoff sim of model_agreement at each corner,
+       extracted; the trim on the widened ladder gave 0.125, 0.075 and 0.175 LSB, its level term
+       extrapolated to T4). Met; the row has left signoff/pending.
    * - R16
      - The fine capacitors' kick on held seemed to depend on its direction (0.4% of (mean tap - held)
        left with held pushed up, 3.6% pulled down at ss), held_settling measured it only with the two
@@ -285,11 +296,19 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
      - Held rang at about 700 MHz for 5 ns after each capacitor landing, because the nulling resistor put
        the zero below the output pole and left 4 dB of gain margin. The output stage now carries 1.8 mA
        and the zero sits near 600 MHz (H1 to H5 below): gain margin 8.9 to 15.5 dB at tt, ss and ff.
+       Then the ladder's units went to four times the width (0.633 mA at tt), which takes the fine
+       auto-zero's common residue off the taps (R2).
      - Own row transition_error (the transistors' worst validation transition against the ideal
        quantiser, at most 1.6 mV, every corner) from the agreement walk: 1.63 mV at tt, 3.17 mV at ss,
-       1.54 mV at ff, each at T30 (signoff sim of model_agreement, extracted); missed after one recorded
-       attempt and listed in signoff/pending. The largest part is the fine comparators' decision rising
-       with their place in the bank (doc/design_notes.md, Model). Own row
+       1.54 mV at ff, each at T30 (signoff sim of model_agreement, extracted), after the first attempt,
+       the reworked hold amplifier. The largest part was the fine comparators' decision rising with
+       their place in the bank, which came from the residue of the fine auto-zero on the ladder's
+       Thevenin resistance. Second attempt, the ladder's units four times as wide (0.633 mA at tt):
+       1.36 mV at tt, 1.65 mV at ss (T20), 1.25 mV at ff (signoff sim of model_agreement, extracted);
+       a walk of the same circuit from other starting levels read 1.43, 1.59 and 1.26 mV, within the
+       walk's 0.47 mV step. Missed at ss after two recorded attempts and listed in signoff/pending:
+       every validation transition at ss lies 0.8 to 1.65 mV late, most of it the fine comparators'
+       systematic offset after auto-zero (1.03 mV at ss, extracted). Own row
        buffer_gain_margin (at least 6 dB, every corner): 8.9 dB at ss, 10.3 dB at tt, 12.1 dB at ff.
    * - R18
      - hold_noise ran its hold phase with Vtrack at 0, where sum has no DC path, so .noise linearised an
@@ -472,11 +491,12 @@ Results of the review runs
 Ladder run (R4), ``make ladder_run``, schematic. At tt, ss and ff, each at -10 C, 27 C and 70 C, unit 32
 equals the mean of the other units and C32 lies at the midpoint of T32 and T33 to within the bench's
 0.1 uV resolution, because every unit and both halves of unit 32 are made of the same resistor. The
-ladder current is 0.158 to 0.161 mA at tt, 0.140 to 0.143 mA at ss and 0.183 to 0.186 mA at ff.
+ladder current with the widened units (W = 22.92 um) is 0.626 to 0.639 mA at tt, 0.553 to 0.565 mA at ss
+and 0.725 to 0.739 mA at ff (0.158 to 0.186 mA with the first units).
 
-Fine-bank run (R1, R2), ``make fine_bank_run``, extracted comparator and fine bank, with the widened tap path
-and the timing of doc/front_end.md. Largest tap-side error of the nine fine capacitors as their auto-zero
-ends (32.4 ns), in mV, budget 0.3 mV:
+Fine-bank run (R1, R2), ``make fine_bank_run``, extracted comparator and fine bank, with the widened tap path,
+the timing of doc/front_end.md and the widened ladder (W = 22.92 um units). Largest tap-side error of the nine
+fine capacitors as their auto-zero ends (32.4 ns), in mV, budget 0.3 mV:
 
 .. list-table::
    :header-rows: 1
@@ -489,54 +509,59 @@ ends (32.4 ns), in mV, budget 0.3 mV:
      - ff, rising step
      - ff, after 0 and 63 alternating
    * - 0
-     - 0.046
-     - 0.049
-     - 0.086
-     - 0.082
-     - 0.027
-     - 0.031
-   * - 24
-     - 0.068
-     - 0.072
-     - 0.151
-     - 0.139
-     - 0.036
-     - 0.040
-   * - 31
+     - 0.043
+     - 0.047
+     - 0.089
      - 0.083
+     - 0.026
+     - 0.029
+   * - 24
+     - 0.056
+     - 0.060
+     - 0.139
+     - 0.127
+     - 0.030
+     - 0.034
+   * - 31
+     - 0.049
+     - 0.046
+     - 0.070
      - 0.079
-     - 0.129
-     - 0.138
-     - 0.048
-     - 0.044
+     - 0.028
+     - 0.024
    * - 32
-     - 0.076
-     - 0.080
-     - 0.186
+     - 0.062
+     - 0.066
      - 0.171
-     - 0.038
-     - 0.041
+     - 0.156
+     - 0.031
+     - 0.035
    * - 39
-     - 0.094
-     - 0.091
-     - 0.146
-     - 0.158
-     - 0.054
-     - 0.050
+     - 0.057
+     - 0.053
+     - 0.077
+     - 0.088
+     - 0.032
+     - 0.029
    * - 60
-     - 0.068
-     - 0.063
-     - 0.275
-     - 0.247
-     - 0.038
-     - 0.033
+     - 0.065
+     - 0.060
+     - 0.299
+     - 0.260
+     - 0.036
+     - 0.031
    * - 63
-     - 0.105
-     - 0.101
-     - 0.172
-     - 0.189
-     - 0.054
+     - 0.097
+     - 0.093
+     - 0.133
+     - 0.154
      - 0.050
+     - 0.046
+
+With the first ladder (W = 5.73 um units) the same run gave at most 0.105 mV at tt, 0.275 mV at ss (code 60)
+and 0.054 mV at ff. The widened ladder lowered most entries, but at ss code 60 rose from 0.275 to 0.299 mV
+and code 0 from 0.086 to 0.089 mV, inside the budget with 0.001 mV to spare at code 60. Why those two rose
+was not looked into.
 
 The first landing's schematic run, with W = 2 um switches in the tap path and the auto-zero ending at 30 ns,
 left 0.66 mV at ss (code 60) and 0.24 mV at tt. A third resistor a ladder unit (0.21 mA at ss) gave

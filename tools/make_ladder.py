@@ -14,10 +14,13 @@ lines.append("+ vrefh c32 vss")
 lines.append("")
 def tap(k):
     return "vrefl" if k == 0 else "vrefh" if k == 64 else f"t{k}"
-res = "sky130_fd_pr__res_high_po w=5.73 l=0.785"
+res = "sky130_fd_pr__res_high_po w=22.92 l=0.785"
 lines.append("* Units of two resistors in parallel")
-lines.append("* L = 0.785 um gives 117.2 Ohm each, about half of it in the heads, and 0.160 mA in all")
-lines.append("* (ladder bench, tt, schematic).")
+lines.append("* W = 22.92 um, four times the first 5.73 um, puts the Thevenin resistance at mid-scale near")
+lines.append("* 0.24 kOhm instead of 0.94: the fine auto-zero's common charge through it moved each fine")
+lines.append("* decision by 0.52 mV a place in the bank at ss with 5.73 um and by 0.10 mV with 22.92 um")
+lines.append("* (fine_bank_offsets, extracted fine bank). L = 0.785 um keeps heads and body near equal,")
+lines.append("* about 30 Ohm each resistor and 0.633 mA in all at tt (ladder bench, schematic).")
 for k in range(64):
     if k == 32:
         continue

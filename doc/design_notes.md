@@ -72,6 +72,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Ladder current off by 1%.** The combined models give a res_high_po of W = 5.73 um, L = 0.78 um 116.9 Ohm, against 115.7 Ohm in the older ngspice models. L = 0.785 um gives 117.2 Ohm and 0.160 mA at tt.
 
+**Ladder widened four times.** The fine comparators' decisions rose with their place in the bank (Model, below) because of the ladder, as the plan's fine auto-zero time constant says: with held on fine j's tap, the nine plates move from held to taps j - 4 to j + 4 LSB away at the start of the auto-zero, a net charge of 9 C_c LSB (4 - j) into the segment's taps, and what is left of it on the ladder's Thevenin resistance when the auto-zero ends is sampled by every comparator of the bank. The fine-bank run does not see it, because it reads each plate against its own tap. Bisected in the whole fine bank at ss, fine 0, 4 and 8 decided at -0.72, +1.41 and +3.47 mV from their taps with units of W = 5.73 um, and at +0.72, +1.09 and +1.53 mV with the same units four times as wide (fine_bank_offsets, extracted fine bank, run by hand on the run folder's netlists with the ladder's W changed). The units are now W = 22.92 um: 0.633 mA at tt (0.565 mA at ss, 0.725 mA at ff; ladder bench, schematic), the plan's remedy of a ladder current towards 0.6 mA, about 0.3 mW more from the references.
+
 **Lines floating in the multiplexer bench.** The pre-charge switches started off, so the lines had no DC path at the operating point. They now start on.
 
 **Fine lines settle to 0.6 to 0.7 mV at ss, not 0.3 mV.** The first multiplexer bench loaded each line with a stand-in for the comparator input (a switch and a capacitor to ground, no preamplifier), and in it wider switches settled worse (NMOS W of 1, 2 and 4 um gave 0.75, 0.70 and 1.33 mV). The real fine bank contradicts that, see the fine-bank residue below, and the bench now instantiates fine_bank.
@@ -156,3 +158,11 @@ The share depends on the level at least as much as on the direction. At ss neith
 **Agreement walk over its CPU share.** With 24 transitions the bench took 1,279 CPU-seconds at tt and 1,583 at ss, against 745 s at tt with nine transitions and about 900 s that CI can give it at each of three corners (signoff sim of model_agreement under /usr/bin/time, two runs side by side on the shared machine). The bench prints where the time goes: at tt 137 s of block runs, 116 s of start-up and 1,016 s of walk over 55 conversions (ss: 129, 124 and 1,320 s over 69). The walk cannot go below two conversions a transition, and one conversion of the whole extracted converter costs 17 to 22 s (ngspice's statistics over 1,345 ns at tt: 10,094 equations, 13,206 time points, two thirds of the time in evaluating devices). The column walk now starts in the conversion after ready rises, two conversions before the staircase's schedule, and once the queue is empty an idle lane takes the next step of a walk still going. Tried and not kept: ngspice sets trtol to 1 whenever the d_cosim device is present, which is why trtol = 10 made no difference on the staircases, and its option xtrtol = 7 took a third off each conversion (12 s against 19 s, side by side) but moved the code read at the model's T1 from 0 to 1, a shift inside the 0.05 LSB step that the walk resolves. Not mended in this change: three corners now cost about 70 CPU-minutes, where nine transitions cost about 37.
 
 **The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. This overshoots: the walk now falls against the model from fine 1 to fine 7 (segment 1 at ss: +0.175 to -0.075 LSB; segment 6: +0.025 to -0.175 LSB), so the converter rises across a segment about half as much as the bank run, and model_agreement is 0.125 LSB at tt and ff and 0.175 LSB at ss (signoff sim of model_agreement, extracted). Not mended: the row is in signoff/pending with that figure. One difference between the bank run and the converter is found and not yet understood: in the converter the previous segment stays on the lines until 20 ns while the fine capacitors' tap and held switches are both on, and a bank run with segment 4 selected from 0 ns put every decision outside its +-8 mV window, both with held on 300 Ohm and on 1 Ohm and with the phase drivers in place of the bench's sources (ss, extracted). The rise across a segment is also the largest part of the transition_error row, which stays in signoff/pending.
+
+**A converter trim that extrapolated.** The third attempt at model_agreement fitted three terms on five transitions of the converter itself (T18, T23, T28, T42 and T46, next to calibration codes and apart from the validation set), walked in the same run before the model was frozen: an offset, a slope with the deciding fine comparator's place in the bank and a slope with the level, least squares, on the model without the bank run. With the 5.73 um ladder it gave 0.125 LSB at tt, 0.225 LSB at ss (T48, decided by coarse 6) and 0.125 LSB at ff; transition_error 1.94, 3.13 and 1.59 mV (signoff sim of model_agreement, extracted, one run a corner). With the widened ladder it gave 0.125 LSB at tt, 0.075 LSB at ss and 0.175 LSB at ff, where T4 (0.1375 V) fell 0.175 LSB below the trimmed model: the level slope, fitted between 0.27 and 0.53 V, moved T4 by 0.12 LSB. Read against the same walks, the untrimmed model lay within 0.105 LSB at every corner and the model with the bank run within 0.108 LSB (estimates from the walked brackets, 0.025 LSB each way). The trim is not kept; the agreement bench judges the model bench's own model, bank run included.
+
+**Looser tolerance moves the walk.** The agreement deck at reltol = 2e-3, which the staircases carry, moved three of the five trim walks at tt by one 0.05 LSB step (T18 from +0.025 to +0.075 LSB, T23 from -0.025 to +0.025, T28 from +0.025 to +0.075; signoff sim of model_agreement, widened ladder). The walk keeps the default.
+
+**Bank run by hand reported a negative Dsub.** Run outside signoff, a block deck stopped in BSIM4's parameter check (Dsub negative) at every bisection. ngspice had read no .spiceinit, so the kit's models ran without `ngbehavior=hsa`; signoff points ngspice at its run folder's init file (SPICE_USERINIT_DIR), and a hand run now does the same.
+
+**Agreement with the widened ladder.** With the ladder's units four times as wide, the model of the second attempt (each fine comparator's mean from the bank run, now +0.72 to +1.53 mV from its tap at ss against 1.03 mV for the lone comparator) lies within 0.075 LSB of the converter over the 24 validation transitions at tt, ss and ff (signoff sim of model_agreement at each corner, extracted, 55 to 57 conversions a corner). Against the ideal quantiser the transitions still lie late at ss, by 0.8 to 1.65 mV, so the transition_error row misses by 0.05 mV there, inside the walk's 0.47 mV step, and stays in signoff/pending; most of it is the fine comparators' systematic offset after auto-zero. The model bench at ss on the widened ladder gave 100% yield of 1,000 dies and 37.15 dB for the lowest SNDR of 100 dies (signoff sim of model, ss).

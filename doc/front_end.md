@@ -82,7 +82,7 @@ The load on held during the step is the hold capacitor in series with sum (about
 
 ## Loops
 
-The amplifier runs in two loops. In track the feedback goes through S_fb, and sum carries C_H towards the source (2 kOhm of column or 0.94 kOhm of ladder) and the amplifier's gate, with the nine fine comparators and their lines on held. In hold the feedback goes through S_out and C_H, with a feedback factor of C_H / (C_H + C_sum) of about 0.85, and the nine fine comparators on held with their feedback closed until 22.5 ns, the seven coarse ones from 17.8 ns, and all sixteen with floating gates from 32.8 ns. buffer_loop breaks the loop in series at the amplifier's inverting input (between sum and the pair's gates, a node that sees only gate capacitance) and runs track and each of the four hold-phase loads, with the real ladder, multiplexer and banks. In hold, sum has no DC path, so the operating point is set by a DC servo through a 1 GH inductor from held to the gates, with a level shift that puts held at 0.1047, 0.4 or 0.6953 V. The bench checks that held is within 5 mV of its target. Track runs at the reference alone, because held is the reference there. The row takes the worst, and the bench prints the DC loop gain of each case.
+The amplifier runs in two loops. In track the feedback goes through S_fb, and sum carries C_H towards the source (2 kOhm of column or 0.24 kOhm of ladder) and the amplifier's gate, with the nine fine comparators and their lines on held. In hold the feedback goes through S_out and C_H, with a feedback factor of C_H / (C_H + C_sum) of about 0.85, and the nine fine comparators on held with their feedback closed until 22.5 ns, the seven coarse ones from 17.8 ns, and all sixteen with floating gates from 32.8 ns. buffer_loop breaks the loop in series at the amplifier's inverting input (between sum and the pair's gates, a node that sees only gate capacitance) and runs track and each of the four hold-phase loads, with the real ladder, multiplexer and banks. In hold, sum has no DC path, so the operating point is set by a DC servo through a 1 GH inductor from held to the gates, with a level shift that puts held at 0.1047, 0.4 or 0.6953 V. The bench checks that held is within 5 mV of its target. Track runs at the reference alone, because held is the reference there. The row takes the worst, and the bench prints the DC loop gain of each case.
 
 ## Static error
 
