@@ -397,16 +397,19 @@ def held_settling(space, taps, hold_error):
 def kick_steps(figures):
     """(column input, selected segment, held at the fine strobe) of each conversion that the kick is read from.
 
-    The segment register is real, so each code's conversion must have selected its own segment alone
-    (the deck gives the line and the count of high lines, both in units of vddd)."""
+    The segment register is real, so each conversion must have selected exactly one segment (the deck
+    gives the count of high lines and the index of the selected one, in units of vddd). The kick follows
+    the segment that was selected: with a front end whose range is squeezed, code 17's conversion may
+    select segment 3, and its share is then read against segment 3's mean tap."""
     up_fine, down_fine = need(figures, ["up_fine", "down_fine"], "held_settling")
     steps = [(0.1, 0, down_fine), (0.7, 7, up_fine)]
     for code in KICK_CODES:
-        fine_v, selected, hot = need(figures, [f"code{code}_fine", f"code{code}_segment", f"code{code}_hot"], "held_settling")
-        if selected < 0.5 or abs(hot - 1) > 0.5:
-            raise BlockRunError(f"held_settling: the conversion of code {code} did not select segment {code // 8} alone "
-                                f"(its line at {selected:.2f}, {hot:.2f} lines high, in units of vddd)")
-        steps.append((code_centre_v(code), code // 8, fine_v))
+        fine_v, selected, hot = need(figures, [f"code{code}_fine", f"code{code}_selected", f"code{code}_hot"], "held_settling")
+        segment = int(round(selected))
+        if abs(hot - 1) > 0.5 or abs(selected - segment) > 0.25 or not 0 <= segment < 8:
+            raise BlockRunError(f"held_settling: the conversion of code {code} did not select one segment "
+                                f"({hot:.2f} lines high, index {selected:.2f}, in units of vddd)")
+        steps.append((code_centre_v(code), segment, fine_v))
     return steps
 
 
@@ -417,24 +420,23 @@ def kick_terms(taps, hold_error, steps):
     Each step is (column input, selected segment, held at the fine strobe). The share is taken against
     the kick-free level, the input plus the track-and-hold's static error, and not against held at the
     end of the conversion, which still carries the slow part of the kick."""
-    points = {"pushed_up": [], "pulled_down": []}
+    points = {"pushed_up": {}, "pulled_down": {}}
     for input_v, segment, fine_v in steps:
         free_v = input_v + 1e-3 * float(np.interp(input_v, hold_error["input_v"], hold_error["error_mv"]))
         mean_v = float(np.mean(taps[8 * segment: 8 * segment + 9]))
         if abs(mean_v - free_v) < LSB:
             raise BlockRunError(f"held_settling: held at {free_v:.4f} V is too near its segment's mean tap for a kick share")
         direction = "pushed_up" if mean_v > free_v else "pulled_down"
-        points[direction].append((mean_v, (fine_v - free_v) / (mean_v - free_v)))
+        points[direction].setdefault(mean_v, []).append((fine_v - free_v) / (mean_v - free_v))
     terms = {}
     for direction, table in points.items():
         if not table:
             raise BlockRunError(f"held_settling has no step with held {direction.replace('_', ' ')}")
-        table.sort()
-        levels = [level for level, _ in table]
-        if np.any(np.diff(levels) <= 0):
-            raise BlockRunError(f"held_settling has two steps with held {direction.replace('_', ' ')} in one segment")
+        # two steps of one direction in one segment (only when conversions selected other segments
+        # than their codes') give that segment the mean of their shares
+        levels = sorted(table)
         terms[f"{direction}_level_v"] = levels
-        terms[f"{direction}_share"] = [share for _, share in table]
+        terms[f"{direction}_share"] = [float(np.mean(table[level])) for level in levels]
     return terms
 
 

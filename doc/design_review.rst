@@ -331,7 +331,9 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        ladder unit 1.02% (T32 0.45 mV sigma); yield 100% of 1,000 dies, lowest SNDR of 100 dies
        37.19 dB (reworked amplifier), and 36.33 dB with each fine comparator's mean from the bank run
        (signoff sim of model at ss). Seeds 2001 to 2030 give 0.567 mV for the fine comparator, which
-       keeps the yield at 100% (doc/design_notes.md, Model).
+       keeps the yield at 100% (doc/design_notes.md, Model). With the ladder's units four times as wide
+       (same seeds): fine 0.333 mV, coarse 0.463 mV, held error 0.070 mV, ladder unit 0.515%; yield
+       100%, lowest SNDR of 100 dies 37.15 dB (signoff sim of model at ss).
    * - R20
      - The hold amplifier missed two crossings after three Miller-capacitor sizings: 56.0 deg at
        ss_passives_low, and held 4.57 and 4.63 mV off at the coarse strobe at ss_hot and

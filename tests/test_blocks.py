@@ -166,14 +166,20 @@ def test_kick_terms_fail_without_both_directions_or_near_the_mean_tap():
         blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1 + 4 * LSB, 0, 0.14), (0.7, 7, 0.7)])
     with pytest.raises(blocks.BlockRunError, match="pulled down"):
         blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1, 0, 0.1), (0.1 + 17.5 * LSB, 2, 0.264)])
-    with pytest.raises(blocks.BlockRunError, match="two steps"):
-        blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1, 0, 0.1), (0.1 + 1.5 * LSB, 0, 0.114), (0.7, 7, 0.7)])
+
+
+def test_kick_terms_average_two_steps_in_one_segment():
+    # held pushed up twice in segment 0, as when conversions select other segments than their codes'
+    terms = blocks.kick_terms(TAPS, FLAT_HOLD, [(0.1, 0, 0.1 + 0.02 * 4 * LSB), (0.1 + 1.5 * LSB, 0, 0.1 + 1.5 * LSB + 0.04 * 2.5 * LSB),
+                                                 (0.7, 7, 0.7)])
+    assert terms["pushed_up_level_v"] == pytest.approx([0.1 + 4 * LSB])
+    assert terms["pushed_up_share"] == pytest.approx([0.03])
 
 
 def settling_figures(**changes):
     figures = {"up_fine": 0.699, "down_fine": 0.1001}
     for code in blocks.KICK_CODES:
-        figures.update({f"code{code}_fine": 0.1 + (code + 0.5) * LSB, f"code{code}_segment": 1.0, f"code{code}_hot": 1.0})
+        figures.update({f"code{code}_fine": 0.1 + (code + 0.5) * LSB, f"code{code}_selected": float(code // 8), f"code{code}_hot": 1.0})
     figures.update(changes)
     return figures
 
@@ -185,12 +191,18 @@ def test_kick_steps_read_the_four_codes():
     assert blocks.KICK_CODES == (17, 22, 41, 46)
 
 
+def test_kick_steps_follow_the_selected_segment():
+    # a squeezed front end: code 17's conversion selects segment 3
+    steps = blocks.kick_steps(settling_figures(code17_selected=3.0, code17_fine=0.386))
+    assert steps[2] == (pytest.approx(0.1 + 17.5 * LSB), 3, 0.386)
+
+
 @pytest.mark.parametrize("changes, words", [
-    ({"code22_segment": 0.0}, "code 22 did not select segment 2"),
-    ({"code41_hot": 2.0}, "code 41 did not select segment 5"),
+    ({"code22_selected": 2.5}, "code 22 did not select one segment"),
+    ({"code41_hot": 2.0}, "code 41 did not select one segment"),
     ({"code46_hot": 0.0}, "code 46"),
 ])
-def test_kick_steps_refuse_a_wrong_segment(changes, words):
+def test_kick_steps_refuse_other_than_one_segment(changes, words):
     with pytest.raises(blocks.BlockRunError, match=words):
         blocks.kick_steps(settling_figures(**changes))
 
