@@ -155,6 +155,15 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        108 s), 20 minutes over the 200-minute budget. No run with two at a time (JOBS=2) was made for this
        landing, so whether a 2-core machine stays inside 120 minutes is not shown: at 194 to 220
        CPU-minutes it would need about 100 to 110. The budget stays open (doc/design_notes.md, Benches).
+       With the agreement walk over 24 validation transitions, 30 mismatch samples in the model and the
+       widened ladder, ``.ci/run`` on a clean clone of 83ddf6a with two runs at a time (``JOBS=2``) took
+       6,564 s wall and 212.5 CPU-minutes (user 12,660 s, system 92 s): spec 26 of 26, but faults 1 of 3,
+       because the dummy-switch patch no longer applied and the model bench gave no value under the
+       test-switch fault (doc/design_notes.md, Benches). Neither of those two faults ran to its end, so a
+       whole run costs more, about 225 CPU-minutes by the benches they rerun. The agreement bench took
+       26 to 28 CPU-minutes a corner (block runs about 6, start-up 2.5, 55 to 57 conversions of about
+       20 s). This is over the 200-minute budget, and a 2-core machine would need about 115 of its
+       120 minutes; the budget stays open.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
@@ -343,7 +352,11 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        for the track loop's own pole-zero pair (H1 to H5 below).
      - Crossing runs (benches/crossings.toml, schematic hold amplifier, extracted banks): buffer_stability
        62.7 deg at ss_passives_low, 68.3 at ff_low_supply, 76.7 at ss_hot, 82.0 at ff_passives_high;
-       held_coarse 2.82, 0.42, 0.34 and 3.74 mV. Both crossing rows are closed (R5).
+       held_coarse 2.82, 0.42, 0.34 and 3.74 mV. Both crossing rows are closed (R5). Run again with the
+       widened ladder (signoff sim of benches/crossings.toml, buffer_loop and held_settling at the four
+       crossings): buffer_stability 62.7, 68.3, 76.7 and 82.0 deg, held_coarse 2.82, 0.42, 0.34 and
+       3.74 mV, the same to the digits shown; the other crossing benches and staircases were not run
+       again.
 
 Review of the flip-around front end
 -----------------------------------

@@ -71,37 +71,40 @@ Every row of the specification and of the project, from the last `signoff run si
 | Row | Limit | Result | Margin | Run |
 |---|---|---|---|---|
 | Staircase over the 64 code centres at 25 MS/s, every code correct, typical | at most 0 codes | 0 codes at tt | +0 | staircase, extracted comparator and fine bank |
-| Staircase over the 64 code centres at 25 MS/s, every code correct, every corner | at most 0 codes | 0 codes at tt | +0 | staircase, extracted comparator and fine bank |
-| Enable to ready, with the sequencer, every corner | at most 2 us | 0.7933 us at ss | +1.207 | staircase, extracted comparator and fine bank |
-| Analog power at 25 MS/s, typical | at most 9 mW | 4.768 mW at tt | +4.232 | staircase, extracted comparator and fine bank |
+| Staircase over the 64 code centres at 25 MS/s, every code correct, every corner | at most 0 codes | 0 codes at tt, ss and ff | +0 | staircase, extracted comparator and fine bank |
+| Enable to ready, with the sequencer, every corner | at most 2 us | 0.7933 us at ss (0.7933 at tt, 0.7932 at ff us) | +1.207 | staircase, extracted comparator and fine bank |
+| Analog power at 25 MS/s, typical | at most 9 mW | 6.702 mW at tt | +2.298 | staircase, extracted comparator and fine bank |
 | Every code correct at 30 MS/s, typical (stretch) | at most 0 codes | 0 codes at tt | +0 | staircase_30msps, extracted comparator and fine bank |
-| Residual fine-comparator offset sigma after auto-zero, no trim | at most 1.5 mV | 0.4965 mV at ss, sigma of 30 samples | +1.003 | comparator_offset, extracted comparator and fine bank |
-| Residual fine-comparator offset sigma, stretch (stretch) | at most 1 mV | 0.4965 mV at ss, sigma of 30 samples | +0.5035 | comparator_offset, extracted comparator and fine bank |
-| Held output error 12 ns after the hold edge, full-scale step, all sixteen coupling capacitors switching | at most 1.5 mV | 0.8488 mV at ss | +0.6512 | held_settling, extracted comparator and fine bank |
-| Phase margin of the unity-gain hold buffer, heaviest and lightest comparator load | at least 60 deg | 65.01 deg at ff | +5.008 | buffer_loop, extracted comparator and fine bank |
-| Phase margin of the preamplifier in its auto-zero loop | at least 60 deg | 63.83 deg at ss | +3.827 | autozero_loop, extracted comparator and fine bank |
-| Largest difference of model and transistor transition levels | at most 0.15 LSB | 0.075 LSB at tt | +0.075 | model against the whole converter, extracted comparator and fine bank |
+| Residual fine-comparator offset sigma after auto-zero, no trim | at most 1.5 mV | 0.4562 mV at ss, sigma of 30 samples | +1.044 | comparator_offset, extracted comparator and fine bank |
+| Residual fine-comparator offset sigma, stretch (stretch) | at most 1 mV | 0.4562 mV at ss, sigma of 30 samples | +0.5438 | comparator_offset, extracted comparator and fine bank |
+| Held output error 12 ns after the hold edge, full-scale step, all sixteen coupling capacitors switching | at most 1.5 mV | 0.09601 mV at ss | +1.404 | held_settling, extracted comparator and fine bank |
+| Phase margin of the unity-gain hold buffer, heaviest and lightest comparator load | at least 60 deg | 69.55 deg at ff (73.86 at tt, 80.68 at tt, 77.64 at tt, 80.17 at tt, 77.91 at tt, 76.91 at tt, 82.47 at tt, 79.86 at tt, 81.79 at tt, 78.84 at tt, 78.97 at ss, 84.69 at ss, 82.08 at ss, 84.1 at ss, 83.16 at ss, 81.29 at ss, 86.33 at ss, 83.28 at ss, 85.54 at ss, 82.18 at ss deg) | +9.553 | buffer_loop, extracted comparator and fine bank |
+| Phase margin of the preamplifier in its auto-zero loop | at least 60 deg | 63.57 deg at ss (75.07 at tt, 77.06 at tt, 76.1 at tt, 74.67 at tt, 80.51 at ff, 81.51 at ff, 81.29 at ff, 80.13 at ff deg) | +3.568 | autozero_loop, extracted comparator and fine bank |
+| Largest difference of model and transistor transition levels | at most 0.15 LSB | 0.075 LSB at tt, ss and ff | +0.075 | model against the whole converter, extracted comparator and fine bank |
 | Dies that pass the self-test with no missing code, of 1,000, model with slow-corner parameters | at least 99 % | 100 % at ss | +1 | model, block runs at ss, extracted comparator and fine bank |
-| SNDR after start-up, 11.9 MHz input, model with slow-corner parameters | at least 34 dB | 36.96 dB at ss | +2.96 | model, block runs at ss, extracted comparator and fine bank |
-| Failures of the self-checking sequencer bench | at most 0 checks | 0 checks at tt | +0 | RTL in Icarus |
-| Unknown outputs after reset, Icarus | at most 0 outputs | 0 outputs at tt | +0 | RTL in Icarus |
-| Violations of the routed sequencer: DRC, antenna and unrouted nets | at most 0 violations | 0 violations at tt | +0 | routed sequencer, OpenROAD and OpenSTA |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1442 ns at tt | +0.1442 | routed sequencer, OpenROAD and OpenSTA |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.208 ns at tt | +0.208 | routed sequencer, OpenROAD and OpenSTA |
-| Wrong codes of the segment decoder and encoder over every segment and fine count | at most 0 codes | 0 codes at tt | +0 | logic_decode, schematic |
-| Held samples of an 11.914 MHz sine through the column, rms residual after a sine fit at the known frequency | at most 1 mV | 0.15 mV at ss | +0.85 | track_hold_sine, schematic |
-| Track-and-hold error at the code-32 centre through the column path, mismatch | at most 0.8 mV | 0.04007 mV at ss, sigma of 30 samples | +0.7599 | track_hold_static, schematic |
-| Track-and-hold error at the code-32 centre through the column path, nominal devices | at least -1, at most 1 mV | 0.1124 mV at ss | +0.8876 | track_hold_static, schematic |
-| Column path against the self-test path at the code-32 centre | at least -0.3, at most 0.3 mV | 0.01687 mV at tt | +0.2831 | track_hold_static, schematic |
-| Worst track-and-hold error at the centres of codes 0, 32 and 63, nominal devices | at most 1.2 mV | 0.294 mV at ss | +0.906 | track_hold_static, schematic |
-| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 2.488 mV at ss | +1.512 | held_settling, extracted comparator and fine bank |
-| Hold amplifier reference moved between the sampling instant and the fine decision, full-scale steps | at most 0.05 mV | 0.02962 mV at ff | +0.02038 | held_settling, extracted comparator and fine bank |
+| SNDR after start-up, 11.9 MHz input, model with slow-corner parameters | at least 34 dB | 37.15 dB at ss | +3.15 | model, block runs at ss, extracted comparator and fine bank |
+| Failures of the self-checking sequencer bench | at most 0 checks | 0 checks | +0 | RTL in Icarus |
+| Unknown outputs after reset, Icarus | at most 0 outputs | 0 outputs | +0 | RTL in Icarus |
+| Violations of the routed sequencer: DRC, antenna and unrouted nets | at most 0 violations | 0 violations at the flow's slow and fast corners | +0 | routed sequencer, OpenROAD and OpenSTA |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1442 ns at the flow's slow and fast corners | +0.1442 | routed sequencer, OpenROAD and OpenSTA |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.208 ns at the flow's slow and fast corners | +0.208 | routed sequencer, OpenROAD and OpenSTA |
+| Wrong codes of the segment decoder and encoder over every segment and fine count | at most 0 codes | 0 codes at tt, ss and ff | +0 | logic_decode, schematic |
+| Held samples of an 11.914 MHz sine through the column, rms residual after a sine fit at the known frequency | at most 1 mV | 0.1533 mV at ss (0.05369 at tt, 0.04833 at ff mV) | +0.8467 | track_hold_sine, schematic |
+| Track-and-hold error at the code-32 centre through the column path, mismatch | at most 0.8 mV | 0.0416 mV at ss, sigma of 30 samples | +0.7584 | track_hold_static, schematic |
+| Track-and-hold error at the code-32 centre through the column path, nominal devices | at least -1, at most 1 mV | 0.204 mV at ss (0.08372 at tt, -0.1765 at ff mV) | +0.796 | track_hold_static, schematic |
+| Column path against the self-test path at the code-32 centre | at least -0.3, at most 0.3 mV | 0.08501 mV at ss (0.06039 at tt, 0.01517 at ff mV) | +0.215 | track_hold_static, schematic |
+| Worst track-and-hold error at the centres of codes 0, 32 and 63, nominal devices | at most 1.2 mV | 0.4233 mV at ss (0.3209 at tt, 0.3177 at ff mV) | +0.7767 | track_hold_static, schematic |
+| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 1.769 mV at ss | +2.231 | held_settling, extracted comparator and fine bank |
+| Gain margin of the hold amplifier's loop, track and nine hold-phase loads | at least 6 dB | 8.921 dB at ss (10.87 at tt, 13.38 at tt, 11.18 at tt, 13.31 at tt, 11.31 at tt, 11.15 at tt, 12.93 at tt, 10.36 at tt, 12.79 at tt, 10.32 at tt, 12.3 at ff, 15.47 at ff, 12.78 at ff, 15.35 at ff, 13.06 at ff, 12.67 at ff, 15.26 at ff, 12.24 at ff, 15.05 at ff, 12.06 at ff dB) | +2.921 | buffer_loop, extracted comparator and fine bank |
+| Held's operating point in each hold-phase case of the loop bench, against the level that the case sets | at most 5 mV | 1.124 mV at ff (0.1402 at tt, 0.2495 at tt, 0.2061 at tt, 0.2809 at ss, 0.2195 at ss, 0.2446 at ss mV) | +3.876 | buffer_loop, extracted comparator and fine bank |
+| Hold amplifier reference moved between the sampling instant and the fine decision, full-scale steps | at most 0.05 mV | 0.0147 mV at ff (0.008392 at tt, 0.006862 at ss mV) | +0.0353 | held_settling, extracted comparator and fine bank |
+| Worst transition level of the converter against the ideal quantiser (0.1 V + n x 9.375 mV), over the agreement walk's validation transitions (stretch) | at most 1.6 mV | 1.653 mV at ss (1.361 at tt, 1.254 at ff mV) | -0.0526 | model against the whole converter, extracted comparator and fine bank |
 
 The drawn comparator alone (`signoff run signoff/fine_bank.toml`):
 
 | Row | Limit | Result | Margin | Run |
 |---|---|---|---|---|
-| Phase margin of the preamplifier in its auto-zero loop, extracted comparator | at least 60 deg | 64.79 deg at ss | +4.79 | autozero_loop, extracted comparator and fine bank |
+| Phase margin of the preamplifier in its auto-zero loop, extracted comparator | at least 60 deg | 64.51 deg at ss (75.07 at tt, 77.07 at tt, 76.1 at tt, 74.67 at tt, 80.11 at ff, 81.12 at ff, 80.9 at ff, 79.72 at ff deg) | +4.507 | autozero_loop, extracted comparator and fine bank |
 
 ## Area and power
 
@@ -111,19 +114,19 @@ Power at the typical corner. The whole comes from the staircase, converting at 2
 
 | Block | mW |
 |---|---|
-| Ladder (0.6 V across it) | 0.10 |
-| Hold amplifier, bias block and switch drivers, static (track_hold_static's supply) | 2.47 |
+| Ladder (0.6 V across it) | 0.38 |
+| Hold amplifier, bias block and switch drivers, static (track_hold_static's supply) | 3.98 |
 | Sixteen comparators, each static in auto-zero (comparator_noise's operating point) | 2.69 |
-| Sum of the parts above | 5.26 |
-| Whole converter converting at 25 MS/s (staircase) | 4.77 |
+| Sum of the parts above | 7.05 |
+| Whole converter converting at 25 MS/s (staircase) | 6.70 |
 
 ## Linearity and SNDR (model, slow corner)
 
-The model (adc_model) takes every parameter from block runs at the slow corner: the ladder's taps, each comparator's residual offset (mean from a nominal bisection, sigma from the kit's mismatch samples at 0.42 mV), the track-and-hold's static error, tracking and settling, the fine auto-zero residue, and the noise. The comparator noise (0.50 mV rms) and the hold amplifier's noise (0.22 mV rms at held) are estimates from .noise, since ngspice has no periodic noise analysis. Of 1,000 dies 100.0% pass their self-test with no missing code and 0.0% fault. The lowest SNDR of 100 dies for an 11.896 MHz input is 36.96 dB (die 5), and the median is 37.31 dB.
+The model (adc_model) takes every parameter from block runs at the slow corner: the ladder's taps, each comparator's residual offset (mean from a nominal bisection, sigma from the kit's mismatch samples at 0.33 mV), the track-and-hold's static error, tracking and settling, the fine auto-zero residue, and the noise. The comparator noise (0.50 mV rms) and the hold amplifier's noise (0.47 mV rms at held) are estimates from .noise, since ngspice has no periodic noise analysis. Of 1,000 dies 100.0% pass their self-test with no missing code and 0.0% fault. The lowest SNDR of 100 dies for an 11.896 MHz input is 37.15 dB (die 38), and the median is 37.31 dB.
 
 ![Transfer and DNL of the die closest to a missing code, of 1,000 at the slow corner](datasheet_transfer.png)
 
-The die closest to a missing code is die 475, whose narrowest code is 0.543 LSB wide (DNL from -0.457 to +0.183 LSB).
+The die closest to a missing code is die 307, whose narrowest code is 0.785 LSB wide (DNL from -0.215 to +0.162 LSB).
 
 ![Spectrum of the lowest of 100 dies at the slow corner](datasheet_spectrum.png)
 
@@ -150,21 +153,21 @@ The self-test converts one level, the centre of code 32, so a comparator whose o
 | fine 0 | 0 | fault | 50 |
 | fine 0 | 1 | passes | 0 |
 | fine 1 | 0 | passes | 8 |
-| fine 1 | 1 | fault | 7 |
+| fine 1 | 1 | fault | 8 |
 | fine 2 | 0 | passes | 24 |
-| fine 2 | 1 | fault | 15 |
+| fine 2 | 1 | fault | 16 |
 | fine 3 | 0 | passes | 24 |
-| fine 3 | 1 | fault | 23 |
+| fine 3 | 1 | fault | 24 |
 | fine 4 | 0 | passes | 24 |
-| fine 4 | 1 | fault | 31 |
+| fine 4 | 1 | fault | 32 |
 | fine 5 | 0 | passes | 8 |
-| fine 5 | 1 | fault | 39 |
+| fine 5 | 1 | fault | 40 |
 | fine 6 | 0 | passes | 8 |
-| fine 6 | 1 | fault | 47 |
-| fine 7 | 0 | passes | 4 |
-| fine 7 | 1 | fault | 55 |
+| fine 6 | 1 | fault | 48 |
+| fine 7 | 0 | passes | 0 |
+| fine 7 | 1 | fault | 56 |
 | fine 8 | 0 | passes | 0 |
-| fine 8 | 1 | fault | 11 |
+| fine 8 | 1 | fault | 8 |
 
 ## Layout
 
