@@ -26,7 +26,7 @@ The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold 
 
 ## Results
 
-Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (from `.ci/run` on clean clones on 2026-12-25; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (signoff/adc.toml from `.ci/run` on a clean clone of 83ddf6a, whose rows the fault mends of the next commit leave as they are, and signoff/fine_bank.toml run on the next commit, both on 2026-12-25; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
