@@ -162,8 +162,13 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        test-switch fault (doc/design_notes.md, Benches). Neither of those two faults ran to its end, so a
        whole run costs more, about 225 CPU-minutes by the benches they rerun. The agreement bench took
        26 to 28 CPU-minutes a corner (block runs about 6, start-up 2.5, 55 to 57 conversions of about
-       20 s). This is over the 200-minute budget, and a 2-core machine would need about 115 of its
-       120 minutes; the budget stays open.
+       20 s). ``.ci/run`` on a clean clone of 13f01ba, with both faults mended, on 8 cores (one run a
+       core, and signoff/fine_bank.toml run beside it for its first minutes): green, 2,750 s wall and
+       231.2 CPU-minutes (user 13,757 s, system 114 s), spec 26 of 26 and faults 3 of 3 (the test-switch
+       fault now gives 20.01 dB on the sndr row), last lines SIGNOFF PASS for signoff/adc.toml and for
+       signoff/fine_bank.toml, every figure as in the run of 83ddf6a but held_coarse (1.768 against
+       1.769 mV). Both runs are over the 200-minute budget, and a 2-core machine would need about 115
+       of its 120 minutes; the budget stays open.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

@@ -94,7 +94,7 @@ Every row of the specification and of the project, from the last `signoff run si
 | Track-and-hold error at the code-32 centre through the column path, nominal devices | at least -1, at most 1 mV | 0.204 mV at ss (0.08372 at tt, -0.1765 at ff mV) | +0.796 | track_hold_static, schematic |
 | Column path against the self-test path at the code-32 centre | at least -0.3, at most 0.3 mV | 0.08501 mV at ss (0.06039 at tt, 0.01517 at ff mV) | +0.215 | track_hold_static, schematic |
 | Worst track-and-hold error at the centres of codes 0, 32 and 63, nominal devices | at most 1.2 mV | 0.4233 mV at ss (0.3209 at tt, 0.3177 at ff mV) | +0.7767 | track_hold_static, schematic |
-| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 1.769 mV at ss | +2.231 | held_settling, extracted comparator and fine bank |
+| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 1.768 mV at ss | +2.232 | held_settling, extracted comparator and fine bank |
 | Gain margin of the hold amplifier's loop, track and nine hold-phase loads | at least 6 dB | 8.921 dB at ss (10.87 at tt, 13.38 at tt, 11.18 at tt, 13.31 at tt, 11.31 at tt, 11.15 at tt, 12.93 at tt, 10.36 at tt, 12.79 at tt, 10.32 at tt, 12.3 at ff, 15.47 at ff, 12.78 at ff, 15.35 at ff, 13.06 at ff, 12.67 at ff, 15.26 at ff, 12.24 at ff, 15.05 at ff, 12.06 at ff dB) | +2.921 | buffer_loop, extracted comparator and fine bank |
 | Held's operating point in each hold-phase case of the loop bench, against the level that the case sets | at most 5 mV | 1.124 mV at ff (0.1402 at tt, 0.2495 at tt, 0.2061 at tt, 0.2809 at ss, 0.2195 at ss, 0.2446 at ss mV) | +3.876 | buffer_loop, extracted comparator and fine bank |
 | Hold amplifier reference moved between the sampling instant and the fine decision, full-scale steps | at most 0.05 mV | 0.0147 mV at ff (0.008392 at tt, 0.006862 at ss mV) | +0.0353 | held_settling, extracted comparator and fine bank |

@@ -98,7 +98,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Agreement bench reading a dead sequencer.** At ss the agreement bench stopped with "ready is still low after 4 self-test conversions" while the staircase at ss raised ready at 0.793 us. The same stop came from a checkout built with `make drawn` alone, whose build folder had no sequencer library: ngspice printed that d_cosim could not load it, ran on with the instance dead and still reached every stop, and the bench read a converter that never started (run folder of the agreement bench at ss, read line by line). The pipe-mode simulator now fails on ngspice's load error and names the library (tests/test_agreement.py runs a deck with a missing library), and the bench passes at ss once the library is built (`make` builds it before any bench).
 
-**Two planted faults that could not run.** .ci/run on a clean clone of the widened-ladder tree met every row (spec 26 of 26) but caught one planted fault of three. The dummy-switch patch still named the feedback switch at W = 2 um, and it stopped applying when the reworked hold amplifier widened S_fb to 4 um; nothing ran the patches before signoff did, and tests/test_faults.py now dry-runs every patch on the tree. Under the test-switch fault the model bench stopped in held_settling: the front end's squeezed range sent code 17's conversion to segment 3 (held 0.386 V), and the kick steps refused any conversion that had not selected its own code's segment, so the bench gave no SNDR for the fault to fail. The deck now prints the index of the segment each conversion selected, a share is read against that segment's mean tap, and two steps of one direction in one segment share their mean; the nominal design selects each code's own segment, so its figures are unchanged.
+**Two planted faults that could not run.** .ci/run on a clean clone of the widened-ladder tree met every row (spec 26 of 26) but caught one planted fault of three. The dummy-switch patch still named the feedback switch at W = 2 um, and it stopped applying when the reworked hold amplifier widened S_fb to 4 um; nothing ran the patches before signoff did, and tests/test_faults.py now dry-runs every patch on the tree. Under the test-switch fault the model bench stopped in held_settling: the front end's squeezed range sent code 17's conversion to segment 3 (held 0.386 V), and the kick steps refused any conversion that had not selected its own code's segment, so the bench gave no SNDR for the fault to fail. The deck now prints the index of the segment each conversion selected, a share is read against that segment's mean tap, and two steps of one direction in one segment share their mean; the nominal design selects each code's own segment, so its figures are unchanged. With both mended, .ci/run caught all three faults; the test-switch fault gives 20.01 dB on the sndr row (model bench at ss under the fault).
 
 ## Layout
 
