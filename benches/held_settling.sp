@@ -99,22 +99,18 @@ Cwheld held 0 40f
 .meas tran static_low_mv param='1e3 * (down_end - 0.1)'
 
 * kick of the fine capacitors on both sides of a segment's mean tap: codes 17 and 22 in segment 2
-* (mean tap T20), 41 and 46 in segment 5 (T44), held at the fine strobe with the own segment's line,
-* the count of segment lines that are high and the index of the selected one
+* (mean tap T20), 41 and 46 in segment 5 (T44), held at the fine strobe with the count
+* of segment lines that are high and the index of the selected one
 .meas tran code17_fine find v(held) at=197.5n
-.meas tran code17_segment find par('v(seg2) / v(vddd)') at=197.5n
 .meas tran code17_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=197.5n
 .meas tran code17_selected find par('(v(seg1) + 2*v(seg2) + 3*v(seg3) + 4*v(seg4) + 5*v(seg5) + 6*v(seg6) + 7*v(seg7)) / v(vddd)') at=197.5n
 .meas tran code22_fine find v(held) at=237.5n
-.meas tran code22_segment find par('v(seg2) / v(vddd)') at=237.5n
 .meas tran code22_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=237.5n
 .meas tran code22_selected find par('(v(seg1) + 2*v(seg2) + 3*v(seg3) + 4*v(seg4) + 5*v(seg5) + 6*v(seg6) + 7*v(seg7)) / v(vddd)') at=237.5n
 .meas tran code41_fine find v(held) at=277.5n
-.meas tran code41_segment find par('v(seg5) / v(vddd)') at=277.5n
 .meas tran code41_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=277.5n
 .meas tran code41_selected find par('(v(seg1) + 2*v(seg2) + 3*v(seg3) + 4*v(seg4) + 5*v(seg5) + 6*v(seg6) + 7*v(seg7)) / v(vddd)') at=277.5n
 .meas tran code46_fine find v(held) at=317.5n
-.meas tran code46_segment find par('v(seg5) / v(vddd)') at=317.5n
 .meas tran code46_hot find par('(v(seg0) + v(seg1) + v(seg2) + v(seg3) + v(seg4) + v(seg5) + v(seg6) + v(seg7)) / v(vddd)') at=317.5n
 .meas tran code46_selected find par('(v(seg1) + 2*v(seg2) + 3*v(seg3) + 4*v(seg4) + 5*v(seg5) + 6*v(seg6) + 7*v(seg7)) / v(vddd)') at=317.5n
 .end
