@@ -320,9 +320,18 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        Thevenin resistance. Second attempt, the ladder's units four times as wide (0.633 mA at tt):
        1.36 mV at tt, 1.65 mV at ss (T20), 1.25 mV at ff (signoff sim of model_agreement, extracted);
        a walk of the same circuit from other starting levels read 1.43, 1.59 and 1.26 mV, within the
-       walk's 0.47 mV step. Missed at ss after two recorded attempts and listed in signoff/pending:
-       every validation transition at ss lies 0.8 to 1.65 mV late, most of it the fine comparators'
-       systematic offset after auto-zero (1.03 mV at ss, extracted). Own row
+       walk's 0.47 mV step. Every validation transition at ss lay 0.8 to 1.65 mV late, most of it the
+       fine comparators' systematic offset after auto-zero (1.03 mV at ss, extracted). Third attempt,
+       copies of the tap and held switches on the reference plate switched with the signal plate's
+       phases (drawn; DRC, LVS and extraction clean): the lone comparator's offset went from +0.41 to
+       +1.03 mV to -0.41 to +0.09 mV on the 0.1, 0.4 and 0.7 V taps at tt, ss and ff (comparator_offset
+       deck moved onto each tap, run by hand, extracted), and transition_error to 0.67 mV at tt and
+       0.77 mV at ff with model_agreement 0.075 LSB at both (signoff sim of model_agreement, extracted).
+       At ss the converter moved only about 0.6 mV (+0.1 to +1.05 mV over the transitions walked), the
+       model, which takes the lone comparator's mean, fell about 1 mV below it (T50 more than 0.15 LSB
+       off), and the walk stopped on a stray code from a late fine decision (doc/design_notes.md,
+       Comparator and Model). Not kept. Missed at ss after three recorded attempts and listed in
+       signoff/pending with the second attempt's figures, those of the design as it stands. Own row
        buffer_gain_margin (at least 6 dB, every corner): 8.9 dB at ss, 10.3 dB at tt, 12.1 dB at ff.
    * - R18
      - hold_noise ran its hold phase with Vtrack at 0, where sum has no DC path, so .noise linearised an

@@ -26,6 +26,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Systematic offset from the feedback switches at ff.** With the reference plate tied to vss the feedback switches' charge split unevenly and left 0.3 to 1.1 mV of offset. The reference plate now reaches vss through a copy of the tap switch and about 1.4 kOhm, and the PMOS feedback switches went from 4 to 2 um. The systematic offset is 0.16 mV or less (comparator_offset, schematic, tt, ss and ff).
 
+**Switched copies on the reference plate, tried and not kept.** The third attempt at transition_error went after the fine comparators' systematic offset. The lone comparator's mean offset was +1.03 mV at ss, and +0.41 to +1.03 mV on the 0.1, 0.4 and 0.7 V taps at tt, ss and ff (the comparator_offset deck moved onto each tap and run by hand, extracted). A transient at the trip point showed why: as the tap switch opened and the held switch closed, the tap switch's channel charge pulled plate A about 120 mV below held for 0.3 ns, while plate B sat still on its always-on copy of the tap switch. The 86 mV that reached gate A overdrove both stages, and at the strobe, 4.8 ns later, the second stage was still recovering: with held 1 mV above the tap its output difference was -5 mV on the extraction, where the schematic already showed +31 mV. Opening the tap 0.5 ns later raised the offset to 1.41 mV and 0.5 ns earlier lowered it to 0.72 mV; a held switch of W = 6 or a tap switch of W = 4 gave 0.78 mV, and a second stage with twice the current and half the load 0.84 mV (ss, T32, extracted netlist edited by hand). Switching plate B's copies with plate A's phases (the tap copy's gate on tap_on, and a new copy of the held switch, W = 2, from plate B to vss on held_on) made the changeover common mode: drawn and extracted (DRC, LVS and extraction clean in signoff/fine_bank.toml), the lone comparator read -0.41 to +0.09 mV over the same taps and corners, without the copy's 1.4 kOhm resistor +0.22 to +0.66 mV. In the converter it did less. The agreement walk gave transition_error 0.67 mV at tt and 0.77 mV at ff (1.36 and 1.25 before), but at ss the validation transitions still lay +0.1 to +1.05 mV above the ideal levels, about 0.6 mV lower than before where the lone comparator had moved 1.06 mV. The model, which takes the lone comparator's mean, now sat about 1 mV below the converter at ss, so the walk needed 0.10 to 0.15 LSB steps at seven transitions and more than 0.15 LSB at T50 (signoff sim of model_agreement at ss, extracted): model_agreement would fail at ss. A likely cause, not run apart, is the kick on held when the nine plates land on it, which the copies do not see and the lone deck's 300 Ohm source does not make. The walk at ss also stopped on a stray code (Model, "A stray code from a late fine decision"). The auto-zero loop with the plate on held lost 3.6 degrees at ss with plate B on a stiff path to vss (64.8 to 61.2 deg, autozero_loop). The change was not kept; the comparator stays as drawn, and transition_error stays in signoff/pending after this third attempt.
+
 **Offset sigma of 1.9 mV with one stage.** The StrongARM's own offset (about 5 mV sigma, made worse by kickback) was divided only by the first stage's gain of about 7. A second stage of one bias unit (10 uA) outside the auto-zero loop brought the residual sigma to 0.44 mV (30 samples at ss, schematic).
 
 **Idle current read 100 uA high.** In the operating point the SR latch sits metastable. Current is taken from a transient.
@@ -95,6 +97,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 **CI over its CPU budget again.** With the model bench, its faulted rerun, the agreement bench at three corners and the sequencer's flow, two CI runs of the same code on 8 cores took 193.9 and 219.9 CPU-minutes, against about 200. The agreement walk took the plan's 58 minutes down to about 30, but the staircases still cost about 116 minutes and the new benches about 55. Not mended in this landing; the next cut belongs in the staircases and the agreement's 0.885 us start-up.
 
 **Staircases over the CPU budget with the longer model runs.** The agreement walk over 24 transitions and the model's 30 samples add about 40 CPU-minutes to CI, and the four staircases were already 116 of its minutes. A step limit of 2 ns instead of 1 ns changed nothing (1,402 against 1,381 CPU-seconds at tt, the same codes). A relative tolerance of 2e-3 instead of the default 1e-3 took 1,109 CPU-seconds, a fifth less, with every code the same, ready within 2 ps and the analog power 6.415 against 6.396 mW (staircase, tt, the three runs side by side). Every staircase input sits 4.69 mV from its transitions, so the staircase decks now carry reltol=2e-3. The agreement walk resolves 0.05 LSB (0.47 mV) and keeps the default. ngspice holds trtol at 1 while a d_cosim device is present, and `.options xtrtol=7` (the analog default) with reltol=2e-3 cut the tt staircase to 586 CPU-seconds, but ready never rose in that run, so neither deck uses it.
+
+**Solver settings that do not buy CPU time.** To bring CI under 200 CPU-minutes, the first 1,505 ns of the tt staircase (the start-up and 15 conversions) were run with other ngspice settings, five runs side by side: the deck's own (reltol 2e-3, KLU, bypass) took 430 CPU-seconds and 13,384 time points; Gear integration 500 s and 16,524 points; trtol = 14 the same points as the deck's own; abstol = 1e-10 with vntol = 1e-5 401 s; and the default reltol of 1e-3, run later beside eight other runs, 392 s with 15,694 points. Gear is dearer and the rest lie within the spread that runs side by side give each other, so none was taken. About 500 time points fall in each 40 ns conversion, 10 to 20 at each clock edge, and the 0.7 us of bias wait and first auto-zero costs about 5 points a nanosecond for the clock alone. The CPU time lies in the 421 whole-converter conversions of the staircases and the agreement walks (about 18 CPU-seconds each) and their seven start-ups (about 160 s each), which no setting above changes.
 
 **Agreement bench reading a dead sequencer.** At ss the agreement bench stopped with "ready is still low after 4 self-test conversions" while the staircase at ss raised ready at 0.793 us. The same stop came from a checkout built with `make drawn` alone, whose build folder had no sequencer library: ngspice printed that d_cosim could not load it, ran on with the instance dead and still reached every stop, and the bench read a converter that never started (run folder of the agreement bench at ss, read line by line). The pipe-mode simulator now fails on ngspice's load error and names the library (tests/test_agreement.py runs a deck with a missing library), and the bench passes at ss once the library is built (`make` builds it before any bench).
 
@@ -168,3 +172,5 @@ The share depends on the level at least as much as on the direction. At ss neith
 **Bank run by hand reported a negative Dsub.** Run outside signoff, a block deck stopped in BSIM4's parameter check (Dsub negative) at every bisection. ngspice had read no .spiceinit, so the kit's models ran without `ngbehavior=hsa`; signoff points ngspice at its run folder's init file (SPICE_USERINIT_DIR), and a hand run now does the same.
 
 **Agreement with the widened ladder.** With the ladder's units four times as wide, the model of the second attempt (each fine comparator's mean from the bank run, now +0.72 to +1.53 mV from its tap at ss against 1.03 mV for the lone comparator) lies within 0.075 LSB of the converter over the 24 validation transitions at tt, ss and ff (signoff sim of model_agreement at each corner, extracted, 55 to 57 conversions a corner). Against the ideal quantiser the transitions still lie late at ss, by 0.8 to 1.65 mV, so the transition_error row misses by 0.05 mV there, inside the walk's 0.47 mV step, and stays in signoff/pending; most of it is the fine comparators' systematic offset after auto-zero. The model bench at ss on the widened ladder gave 100% yield of 1,000 dies and 37.15 dB for the lowest SNDR of 100 dies (signoff sim of model, ss).
+
+**A stray code from a late fine decision.** In the third transition_error attempt the agreement walk at ss read code 51 for an input walking T50, where only 49 and 50 belong. The run was repeated with the fine outputs and the encoder saved: fine 2, whose previous decision was 1, took about 1.2 ns after its strobe to fall to 0, as a comparator does with its input close to its trip point, and the code register took 51 about 2 ns after the strobe, while the encoder went from 50 to 49 (signoff sim of model_agreement at ss with the switched copies of the comparator). The code register takes the encoder at the end of the conversion, 2.5 ns after the fine strobe, so a fine decision that regenerates slowly at the slow corner can be caught mid-change; between two codes whose binary forms differ in many bits, as across a segment edge, the stray code can be far off. The walk refuses the read, as it should. The walks of the comparator as drawn have read no stray code in CI, but the capture timing is the same, so they can. Not mended in this landing: taking the code on the falling clock edge after the conversion's end would give the fine decisions 4.5 ns, with code still steady at the rising edge where valid is high.
