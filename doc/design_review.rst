@@ -168,7 +168,18 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        fault now gives 20.01 dB on the sndr row), last lines SIGNOFF PASS for signoff/adc.toml and for
        signoff/fine_bank.toml, every figure as in the run of 83ddf6a but held_coarse (1.768 against
        1.769 mV). Both runs are over the 200-minute budget, and a 2-core machine would need about 115
-       of its 120 minutes; the budget stays open.
+       of its 120 minutes; the budget stays open. ``.ci/run`` on a clean clone of c1d70a8 (the same
+       circuits as 13f01ba; held_settling without the four measures that the selected-segment index
+       replaced, and documents) with two runs at a time (``JOBS=2``, nothing else running beside it):
+       green, 7,851 s wall and 247.5 CPU-minutes (user 14,737 s, system 113 s), spec 26 of 26 in
+       6,889 s and faults 3 of 3 in 834 s, last lines SIGNOFF PASS for signoff/adc.toml and for
+       signoff/fine_bank.toml, every figure of spec/values.csv the same as in the run of 13f01ba. The
+       agreement walk took 21.2 CPU-seconds a conversion at ss and 21.7 at tt in this run, against 19.0
+       and 18.2 in the run of 13f01ba on 8 cores, so the same walk measured 12% and 19% dearer. This is 131 minutes of
+       wall time, more than a 2-core machine's 120, and about 48 CPU-minutes over the budget. Solver settings
+       gave nothing (doc/design_notes.md, Benches): the time lies in the 421 whole-converter
+       conversions of the staircases and the agreement walks and in their seven start-ups. The budget
+       and the 2-core wall time stay open.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

@@ -26,7 +26,7 @@ The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold 
 
 ## Results
 
-Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (both run by `.ci/run` on a clean clone of 13f01ba on 2026-12-25; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (both run by `.ci/run` on a clean clone of 13f01ba on 2026-12-25, and again on a clean clone of c1d70a8, the same circuits, with two runs at a time, which gave every figure the same; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
@@ -124,7 +124,7 @@ On a fresh machine these two commands do all the set-up:
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of 13f01ba on 8 cores it took 2,750 s and 231.2 CPU-minutes and ended SIGNOFF PASS for both configurations (spec 26 of 26, faults 3 of 3). With two runs at a time (`JOBS=2`, as a 2-core machine runs it) the commit before, 83ddf6a, took 6,564 s and 212.5 CPU-minutes with two planted faults cut short, about 225 CPU-minutes for a whole run. Both are over the 200 CPU-minute budget, which stays open (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of 13f01ba on 8 cores it took 2,750 s and 231.2 CPU-minutes and ended SIGNOFF PASS for both configurations (spec 26 of 26, faults 3 of 3). With two runs at a time (`JOBS=2`, as a 2-core machine runs it) the commit before, 83ddf6a, took 6,564 s and 212.5 CPU-minutes with two planted faults cut short, about 225 CPU-minutes for a whole run. On a clean clone of c1d70a8 (the same circuits, documents and the held_settling deck's measures changed) with two runs at a time (`JOBS=2`) it ended SIGNOFF PASS for both configurations (spec 26 of 26, faults 3 of 3) in 7,851 s and 247.5 CPU-minutes, so a 2-core machine of this kind would not finish inside its 120 minutes. All three are over the 200 CPU-minute budget, which stays open (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
 
 | Target | What it does |
 |---|---|
