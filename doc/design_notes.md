@@ -100,6 +100,8 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Solver settings that do not buy CPU time.** To bring CI under 200 CPU-minutes, the first 1,505 ns of the tt staircase (the start-up and 15 conversions) were run with other ngspice settings, five runs side by side: the deck's own (reltol 2e-3, KLU, bypass) took 430 CPU-seconds and 13,384 time points; Gear integration 500 s and 16,524 points; trtol = 14 the same points as the deck's own; abstol = 1e-10 with vntol = 1e-5 401 s; and the default reltol of 1e-3, run later beside eight other runs, 392 s with 15,694 points. Gear is dearer and the rest lie within the spread that runs side by side give each other, so none was taken. About 500 time points fall in each 40 ns conversion, 10 to 20 at each clock edge, and the 0.7 us of bias wait and first auto-zero costs about 5 points a nanosecond for the clock alone. The CPU time lies in the 421 whole-converter conversions of the staircases and the agreement walks (about 18 CPU-seconds each) and their seven start-ups (about 160 s each), which no setting above changes.
 
+**CI past a 2-core machine's 120 minutes.** .ci/run on a clean clone of c1d70a8 with two runs at a time took 7,851 s and 247.5 CPU-minutes (doc/design_review.rst, R7), against about 6,564 s for a run of 83ddf6a cut short. The same circuits cost about a sixth more CPU time on this day (the agreement walk 21.2 to 21.7 CPU-seconds a conversion against 18.2 to 19.0), and the two lanes leave no slack for it. Not mended: the cut has to come from fewer or cheaper whole-converter conversions and start-ups, since no solver setting helps (above).
+
 **Agreement bench reading a dead sequencer.** At ss the agreement bench stopped with "ready is still low after 4 self-test conversions" while the staircase at ss raised ready at 0.793 us. The same stop came from a checkout built with `make drawn` alone, whose build folder had no sequencer library: ngspice printed that d_cosim could not load it, ran on with the instance dead and still reached every stop, and the bench read a converter that never started (run folder of the agreement bench at ss, read line by line). The pipe-mode simulator now fails on ngspice's load error and names the library (tests/test_agreement.py runs a deck with a missing library), and the bench passes at ss once the library is built (`make` builds it before any bench).
 
 **Two planted faults that could not run.** .ci/run on a clean clone of the widened-ladder tree met every row (spec 26 of 26) but caught one planted fault of three. The dummy-switch patch still named the feedback switch at W = 2 um, and it stopped applying when the reworked hold amplifier widened S_fb to 4 um; nothing ran the patches before signoff did, and tests/test_faults.py now dry-runs every patch on the tree. Under the test-switch fault the model bench stopped in held_settling: the front end's squeezed range sent code 17's conversion to segment 3 (held 0.386 V), and the kick steps refused any conversion that had not selected its own code's segment, so the bench gave no SNDR for the fault to fail. The deck now prints the index of the segment each conversion selected, a share is read against that segment's mean tap, and two steps of one direction in one segment share their mean; the nominal design selects each code's own segment, so its figures are unchanged. With both mended, .ci/run caught all three faults; the test-switch fault gives 20.01 dB on the sndr row (model bench at ss under the fault).
