@@ -382,6 +382,21 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        crossings): buffer_stability 62.7, 68.3, 76.7 and 82.0 deg, held_coarse 2.82, 0.42, 0.34 and
        3.74 mV, the same to the digits shown; the other crossing benches and staircases were not run
        again.
+   * - R21
+     - A fine decision that regenerates slowly is caught mid-change. The code register takes the
+       encoder 2.5 ns after the fine strobe. At ss, with the input close to a fine comparator's trip point,
+       the agreement walk read 51 while walking T50 (comparator with switched reference-plate copies), and
+       with the comparator as drawn read 63 at 0.551231 V while walking T48, where only 47 and 48 belong,
+       once the model's bank offsets had moved by one bisection step (62.5 uV).
+     - serious (a code far from its input, as a bright or dark pixel; CI green only while the walk's
+       inputs miss a slow decision)
+     - Open. Give the fine decisions longer before the code is taken (a later capture edge, with the
+       segment register held until then), or encode so that adjacent codes differ in one bit and decode
+       after the register, so that a late decision gives n-1 or n.
+     - The agreement walk fails on any read other than n-1 or n (tests/test_agreement.py). Seen in
+       signoff sim of model_agreement at ss (doc/design_notes.md, Model, "A stray code from a late fine
+       decision"). No row reads it yet; the staircase's inputs sit 4.69 mV from every transition and
+       cannot meet it.
 
 Review of the flip-around front end
 -----------------------------------
