@@ -34,7 +34,7 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # generated netlists and decks: rewrite them and fail if they differ from what is committed
-GENERATORS := make_ladder make_tap_mux make_tap_mux_bench make_logic_decode \
+GENERATORS := make_ladder make_tap_mux make_tap_mux_bench make_logic_decode make_encoder_sweep \
 	make_staircase make_fine_bank
 
 benches: deps

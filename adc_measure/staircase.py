@@ -52,8 +52,8 @@ class Schedule:
         return points
 
     def read_times_ns(self):
-        """Middle of the first clock of the conversion after each sample, where valid is high."""
-        return [self.first_column_ns + (index + 1) * self.conversion_ns + self.period_ns / 2 for index in range(len(self.codes))]
+        """Middle of the second clock of the conversion after each sample, where valid is high."""
+        return [self.first_column_ns + (index + 1) * self.conversion_ns + 1.5 * self.period_ns for index in range(len(self.codes))]
 
 
 def centre(code):

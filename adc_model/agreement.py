@@ -464,8 +464,8 @@ class Timing:
         return CLOCKS_PER_CONVERSION * self.period_ns
 
     def read_ns(self, conversion):
-        """Middle of the first clock of the next conversion, where the code is out and valid high."""
-        return self.first_column_ns + (conversion + 1) * self.conversion_ns + self.period_ns / 2
+        """Middle of the second clock of the next conversion, where the code is out and valid high."""
+        return self.first_column_ns + (conversion + 1) * self.conversion_ns + 1.5 * self.period_ns
 
     def input_ns(self, conversion):
         """In the hold phase of the conversion before."""

@@ -262,7 +262,12 @@ quit
 """
 
 
-def offsets_text(centre_mv, half_window_mv, steps, step_limit="50p"):
+# A bisection reads only the latched output at the end of each run, so 200 ps is enough. Against 50 ps
+# it halves the time and moves a trip by one bisection step at most (doc/design_notes.md, Benches).
+BISECTION_STEP_LIMIT = "200p"
+
+
+def offsets_text(centre_mv, half_window_mv, steps, step_limit=BISECTION_STEP_LIMIT):
     text = bench_text("comparator_offset")
     netlist, found, _ = text.partition("\n.control")
     if not found or FINE_DUT not in netlist:
@@ -291,7 +296,7 @@ def trip_offsets(figures, centre_mv, half_window_mv, steps, run):
     return offsets[0], offsets[1], taps, c32
 
 
-def comparator_offsets(space, seed=None, centre_mv=(0.0, 0.0), half_window_mv=8.0, steps=8, step_limit="50p"):
+def comparator_offsets(space, seed=None, centre_mv=(0.0, 0.0), half_window_mv=8.0, steps=8, step_limit=BISECTION_STEP_LIMIT):
     """Residual offsets of a fine and a coarse comparator (mV), the ladder's taps T0..T64 and C32."""
     name = "comparator_offsets" if seed is None else f"comparator_offsets_{seed}"
     figures = space.run(name, offsets_text(centre_mv, half_window_mv, steps, step_limit), seed)
@@ -344,7 +349,7 @@ echo "bank_trip{position}_mv = $&bank_trip"
 """
 
 
-def bank_text(half_window_mv=8.0, steps=8, step_limit="50p"):
+def bank_text(half_window_mv=8.0, steps=8, step_limit=BISECTION_STEP_LIMIT):
     text = bench_text("comparator_offset")
     netlist, found, _ = text.partition("\n.control")
     lone = FINE_DUT + "\n* encoder input and wire estimate\nXload out vddd 0 0 vddd vddd load_out sky130_fd_sc_hd__nand2_1\nCout out 0 5f\n"
@@ -629,11 +634,10 @@ def ladder_unit_sigma(nominal_taps, sample_taps):
 
 
 # Samples bisect 6 steps over +-4 mV about the nominal offsets, a 0.125 mV bin (0.036 mV rms)
-# against the nominal run's 8 steps over +-8 mV, and with a step limit of 100 ps, which moved the
-# offsets of two samples by 0.006 mV at most and saves a third of the time.
+# against the nominal run's 8 steps over +-8 mV.
 SAMPLE_STEPS = 6
 SAMPLE_HALF_WINDOW_MV = 4.0
-SAMPLE_STEP_LIMIT = "100p"
+SAMPLE_STEP_LIMIT = BISECTION_STEP_LIMIT
 
 
 def with_mismatch(space, parameters, samples, first_seed):

@@ -34,42 +34,35 @@ def segment_decoder(thermometer):
 
 
 def encoder(segments, fine):
-    """Output code from the segment lines (last axis 8) and the fine outputs (last axis 9)."""
+    """Output code from the segment lines (last axis 8) and the fine outputs (last axis 9): the encoder's
+    Gray code, turned into binary as the sequencer does after its register."""
     seg = [segments[..., s] for s in range(8)]
     rung = [fine[..., j] for j in range(9)]
-
-    # thermometer edge
-    edge = [None] + [_and2b(rung[k], rung[k - 1]) for k in range(1, 9)]
-
-    # overrange
-    below = _nor(rung[0], seg[0])
-    above = rung[8] & seg[7]
-
-    # low bits
-    all_ones_b = _nor(edge[8], below, above)
-    code0 = _nand(_nor(edge[2], edge[4], edge[6]), all_ones_b)
-    code1 = _nand(_nor(edge[3], edge[4], edge[7]), all_ones_b)
-    code2 = _nand(_nor(edge[5], edge[6], edge[7]), all_ones_b)
-
-    # span of the fine result
     rung0_b = ~rung[0]
     rung8_b = ~rung[8]
-    inside = _and2b(rung[8], rung[0])
-    outside = ~_and2b(rung[8], rung[0])
 
-    # high bits
-    code3 = _nand(
-        _a22oi(seg[0], rung[8], seg[1], inside),
-        _a22oi(seg[2], outside, seg[3], inside),
-        _a22oi(seg[4], outside, seg[5], inside),
-        _a22oi(seg[6], outside, seg[7], rung[0]),
+    # fine 1 to 7
+    gray0 = _and2b(rung[3], rung[1]) | _and2b(rung[7], rung[5])
+    gray1 = _and2b(rung[6], rung[2])
+    odd = seg[1] | seg[3] | seg[5] | seg[7]
+    gray2 = rung[4] ^ odd
+
+    # segment edges
+    gray3 = _nand(
+        _a22oi(seg[0], rung[8], seg[1], rung[0]),
+        _a22oi(seg[2], rung8_b, seg[3], rung0_b),
+        _a22oi(seg[4], rung[8], seg[5], rung[0]),
+        _a22oi(seg[6], rung8_b, seg[7], rung0_b),
     )
-    code4 = _nand(
+    gray4 = _nand(
         _a22oi(seg[1], rung[8], seg[2], rung[0]),
-        _a22oi(seg[3], rung8_b, seg[4], rung0_b),
-        _a221oi(seg[5], rung[8], seg[6], rung[0], seg[7]),
+        _a22oi(seg[5], rung8_b, seg[6], rung0_b),
+        _nor(seg[3], seg[4]),
     )
-    code5 = _nand(_a22oi(seg[3], rung[8], seg[4], rung[0]), _nor(seg[5], seg[6], seg[7]))
+    gray5 = _nand(_a22oi(seg[3], rung[8], seg[4], rung[0]), _nor(seg[5], seg[6], seg[7]))
 
-    bits = (code0, code1, code2, code3, code4, code5)
-    return sum(bit.astype(np.int64) << weight for weight, bit in enumerate(bits))
+    # binary after the register
+    bits = [gray5]
+    for gray in (gray4, gray3, gray2, gray1, gray0):
+        bits.append(bits[-1] ^ gray)
+    return sum(bit.astype(np.int64) << weight for weight, bit in enumerate(reversed(bits)))

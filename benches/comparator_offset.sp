@@ -70,7 +70,8 @@ while step < 8
   let middle = (low + high)/2
   alterparam held_offset = $&middle
   reset
-  tran 20p 40n 0 50p
+  * a decision needs no finer grid than 200 ps (a trip moves by a step at most)
+  tran 20p 40n 0 200p
   let last = length(v(out)) - 1
   if v(out)[last] > v(vdda)[last]/2
     let high = middle

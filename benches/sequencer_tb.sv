@@ -26,7 +26,7 @@ module sequencer_tb;
 
     logic       clk = 1'b0;
     logic       enable;
-    logic [5:0] code_in;
+    logic [5:0] gray_in;
 
     wire        track, test_sel, coarse_az, coarse_strobe, fine_az, fine_held, fine_strobe;
     wire        seg_clear, seg_capture, valid, ready, fault;
@@ -35,7 +35,7 @@ module sequencer_tb;
     sequencer dut (
         .clk          (clk),
         .enable       (enable),
-        .code_in      (code_in),
+        .gray_in      (gray_in),
         .track        (track),
         .test_sel     (test_sel),
         .coarse_az    (coarse_az),
@@ -81,20 +81,20 @@ module sequencer_tb;
     always @(posedge valid) valid_pulses++;
 
     // converter stand-in
-    // The encoder's code settles after the fine strobe and stays until the next segment is taken.
+    // The encoder's Gray code settles after the fine strobe and stays until the next segment is taken.
     // Between the two it is unknown, so that a code register loaded at the wrong edge reads x.
     int conversion;
 
     always @(posedge fine_strobe) begin
-        #1 code_in = answers[conversion];
+        #1 gray_in = answers[conversion] ^ (answers[conversion] >> 1);
         conversion++;
     end
 
-    always @(posedge seg_capture) #1 code_in = 'x;
+    always @(posedge seg_capture) #1 gray_in = 'x;
 
     always @(negedge enable) begin
         conversion = 0;
-        code_in = 'x;
+        gray_in = 'x;
     end
 
     // expected outputs
@@ -128,6 +128,7 @@ module sequencer_tb;
         if (!passes && clocks >= self_test_end) begin
             value.fault = 1'b1;
             value.code = answers[last_test];
+            if (clocks == self_test_end && last_test > 0) value.code = answers[last_test - 1];
             return value;
         end
 
@@ -146,8 +147,10 @@ module sequencer_tb;
 
         value.test_sel = clocks < self_test_end;
         value.ready = clocks >= self_test_end;
-        if (conversion_index > 0) value.code = answers[conversion_index - 1];
-        value.valid = slot == 0 && conversion_index - 1 > last_test;
+        // the binary code follows one clock after the Gray register at the conversion's end
+        if (slot > 0 && conversion_index > 0) value.code = answers[conversion_index - 1];
+        if (slot == 0 && conversion_index > 1) value.code = answers[conversion_index - 2];
+        value.valid = slot == 1 && conversion_index - 1 > last_test;
         return value;
     endfunction
 
@@ -252,7 +255,7 @@ module sequencer_tb;
 
     task automatic finish_scenario;
         int column_codes = 0;
-        if (passes && cycle >= self_test_end) column_codes = (cycle - self_test_end) / CLOCKS_PER_CONVERSION;
+        if (passes && cycle > self_test_end) column_codes = (cycle - self_test_end - 1) / CLOCKS_PER_CONVERSION;
 
         if (passes && ready_cycle != self_test_end)
             fail($sformatf("ready %s, expected at clock %0d", rose_at(ready_cycle), self_test_end));
@@ -286,7 +289,7 @@ module sequencer_tb;
         first_az_cycle = 3 + dut.BIAS_CYCLES;
         first_conversion_cycle = first_az_cycle + dut.FIRST_AZ_CYCLES;
         enable = 1'b0;
-        code_in = 'x;
+        gray_in = 'x;
         cycle = 0;
         scenario = "power-up";
 

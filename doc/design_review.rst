@@ -390,13 +390,16 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        once the model's bank offsets had moved by one bisection step (62.5 uV).
      - serious (a code far from its input, as a bright or dark pixel; CI green only while the walk's
        inputs miss a slow decision)
-     - Open. Give the fine decisions longer before the code is taken (a later capture edge, with the
-       segment register held until then), or encode so that adjacent codes differ in one bit and decode
-       after the register, so that a late decision gives n-1 or n.
-     - The agreement walk fails on any read other than n-1 or n (tests/test_agreement.py). Seen in
-       signoff sim of model_agreement at ss (doc/design_notes.md, Model, "A stray code from a late fine
-       decision"). No row reads it yet; the staircase's inputs sit 4.69 mV from every transition and
-       cannot meet it.
+     - The encoder gives the code in Gray, each fine output reaching only the bit that changes at its
+       own transition, and the sequencer registers the Gray code at 40 ns and the binary code and valid
+       one clock later (doc/gray_code.md; review G1 to G8 below).
+     - The agreement walk fails on any read other than n-1 or n (tests/test_agreement.py). Own row
+       encoder_one_bit (encoder_sweep, every corner): each fine output swept across the supply in each
+       segment moves only its own bit, 0 bits at tt, ss and ff; the binary encoder gave 221 at tt.
+       signoff sim of model_agreement at ss with the Gray encoder and 200 ps bisections: 61 conversions and
+       no stray read (model_agreement 0.125 LSB and transition_error 1.77 mV, both at T58). Its inputs
+       differ from those of the run that read 63 (the model's T48 at 550.600 against 550.762 mV), so that
+       input was not repeated.
 
 Review of the flip-around front end
 -----------------------------------
@@ -539,6 +542,85 @@ hand and in small runs of the kit's devices, and reported the findings below bef
        the agreement bench checks them on transitions that no run was fitted on (R15). held_coarse at
        ss_hot (ss, 1.7 V, 70 C, high passives): 2.82 mV. The track loop on the test path is not run:
        buffer_loop closes the column path, whose 2 kOhm source is the higher of the two.
+
+Review of the Gray code
+-----------------------
+
+For R21 the encoder was changed to give the code in Gray and the sequencer to register it before turning
+it into binary (doc/gray_code.md). A fresh reviewer read the specification, the architecture and the first
+form of that plan, and nothing else of the project, worked the cases by hand and in a small script, ran no
+circuit, and reported the findings below before the change was committed. The first form decoded the Gray
+register on the way to the pins; G1 changed that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - G1
+     - Decoded after the register, the code reaches the pins through up to five XORs after valid has
+       risen, and a late Gray bit 5 moves all six binary bits while a reader samples them.
+     - moderate
+     - The binary code is registered one clock after the Gray register, and valid with it.
+     - Sequencer bench: code and valid one clock later in the reference model, 0 failures. The flow's
+       setup and hold rows time the code register to the pins against the 1 ns output delay on code,
+       valid, ready and fault.
+   * - G2
+     - A segment-0 term built from G(8s - 1) would start from G(63) and read 63 for an input in code 0.
+     - moderate
+     - Segment 0 has terms of its own, and ignores fine 0.
+     - logic_decode reads 0 in segment 0 with no fine output high (decode_errors 0 at tt, ss and ff);
+       encoder_sweep moves no bit with fine 0 swept in segment 0 or fine 8 in segment 7.
+   * - G3
+     - A check at exactly half the supply can pass a build in which a fine output reaches two bits
+       through gates of different thresholds.
+     - moderate
+     - Own row encoder_one_bit: each fine output swept from 0 V to the supply in 20 mV steps in each
+       segment, every other bit within a tenth of the supply of its rail and the moving bit crossing half
+       the supply once, at every corner.
+     - encoder_sweep: 0 bits at tt, ss and ff; the binary encoder 221 bits at tt. An XOR of fine 3 with
+       its own buffered copy, ORed into bit 1, passes, its window being narrower than a step; this limit is
+       stated in doc/gray_code.md.
+   * - G4
+     - With the binary decoded in RTL, an x on Gray bit b makes binary bits b to 0 unknown, so a check of
+       one unknown bit at the pins cannot pass. The Gray register needs a reset.
+     - minor
+     - That check was dropped from the plan. gray, code and their pipeline flags are reset with the
+       sequencer.
+     - Sequencer bench: unknown outputs after reset 0; a code loaded at a wrong edge still reads x and
+       fails the bench.
+   * - G5
+     - The old constant 6'd32 left in place compares with G(63), and every die would fault.
+     - minor
+     - TEST_GRAY = 6'b110000.
+     - Sequencer bench with 6'd32 in place (hand run, not kept): 1,097 failures. With valid at the old
+       clock: 90 failures.
+   * - G6
+     - The agreement walk's transitions never show a late decision on Gray bits 1, 2 and 4.
+     - minor
+     - None needed: the review read an older list of walked transitions.
+     - The 24 validation transitions cover bit 0 (T9, T11, T13, T15, T49 to T55 odd), bit 1 (T10, T14,
+       T26, T30, T50, T54, T58), bit 2 (T4, T12, T20, T36, T44, T52), bit 3 (T40) and bit 4 (T16, T48);
+       none changes bit 5, since T32 is a calibration level. encoder_sweep covers all 72 pairs of segment
+       and fine output.
+   * - G7
+     - The plan's segment_decoder row takes the coarse thermometer on the falling edge at 22.5 ns, where
+       its timing table says 25 ns.
+     - minor
+     - The sequencer raises seg_capture at 25 ns (slot 5), as the timing table says; the plan's row is
+       left as it is.
+     - Sequencer bench checks seg_capture in its half periods.
+   * - G8
+     - One wrong fine output can move the code by up to 17 codes with Gray, where a bubble before moved it
+       by one.
+     - minor
+     - None: a wrong decision needs more than one LSB of overdrive, so only a faulty comparator makes
+       one, and the self-test is the place to catch it. Stated in doc/gray_code.md.
+     - None.
 
 Results of the review runs
 --------------------------

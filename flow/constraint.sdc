@@ -15,7 +15,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drive, and a phase driver's inputs with their wire as load
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {enable code_in[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {enable gray_in[*]}]
 set_load 0.02 [all_outputs]
 
 # enable is asynchronous and reaches only the clear pins of the synchroniser.
@@ -24,14 +24,14 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -max 2.0 [get_ports enable]
 set_input_delay -clock clk -min 0.0 [get_ports enable]
 
-# code_in settles after the fine strobe, which rises on the falling edge of the
+# gray_in settles after the fine strobe, which rises on the falling edge of the
 # last slot, so it has half a period plus 0.5 ns for the latches and the encoder.
 # It moves again only when fine_strobe falls and seg_clear rises on the capturing
 # edge and reset the fine latches and the segment register. Those two outputs
 # leave no sooner than 0.3 ns after the edge (checked below), so the code is held
 # at least that long.
-set_input_delay -clock clk -max 3.0 [get_ports {code_in[*]}]
-set_input_delay -clock clk -min 0.3 [get_ports {code_in[*]}]
+set_input_delay -clock clk -max 3.0 [get_ports {gray_in[*]}]
+set_input_delay -clock clk -min 0.3 [get_ports {gray_in[*]}]
 
 # The phases have no register behind them, but each must settle 0.3 ns ahead of
 # the next rising edge, so a phase launched on the falling edge has 2.2 ns.
@@ -39,7 +39,7 @@ set phases [get_ports {track test_sel coarse_az coarse_strobe fine_az fine_held 
 set_output_delay -clock clk -max 0.3 $phases
 set_output_delay -clock clk -min 0.0 $phases
 
-# hold of code_in: fine_strobe and seg_clear at least 0.3 ns after the edge
+# hold of gray_in: fine_strobe and seg_clear at least 0.3 ns after the edge
 set_output_delay -clock clk -min -0.3 [get_ports {fine_strobe seg_clear}]
 
 # The code pins are read on the next rising edge, with 1 ns for the wiring and

@@ -2,8 +2,9 @@
 // After enable rises we wait for the bias, hold one long auto-zero while the coupling capacitors charge,
 // then convert the code-32 tap until two conversions in a row give 32, and only then sample the column
 // and raise ready. Every conversion is eight clock periods, and its switch phases fall on both clock edges.
-// valid is high for the first clock of each conversion that carries a new column code, and the next
-// hold edge comes three clocks after that code appears.
+// The encoder gives its code in Gray, which is registered as it is at the end of the conversion, so
+// that a fine decision still moving at that edge can only give one of its two codes. One clock later
+// the code pins take its binary, and valid is high for that clock when it is a new column code.
 
 module sequencer #(
     // The hold amplifier's cascode biases settle 0.6 to 0.7 us after enable (staircase, tt, extracted
@@ -15,7 +16,7 @@ module sequencer #(
 ) (
     input  logic       clk,
     input  logic       enable,
-    input  logic [5:0] code_in,
+    input  logic [5:0] gray_in,
 
     output logic       track,
     output logic       test_sel,
@@ -32,7 +33,8 @@ module sequencer #(
     output logic       fault
 );
 
-    localparam logic [5:0] TEST_CODE = 6'd32;
+    // code 32 in Gray
+    localparam logic [5:0] TEST_GRAY = 6'b110000;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -51,6 +53,9 @@ module sequencer #(
     logic [4:0] tests;
     logic       last_was_test_code;
     logic       fine_gap;
+    logic [5:0] gray;
+    logic       code_due;
+    logic       column_due;
 
     // enable synchroniser, cleared at once when enable falls
     always_ff @(posedge clk or negedge enable) begin
@@ -63,6 +68,13 @@ module sequencer #(
     wire converting = (state == SELF_TEST) || (state == CONVERT);
     wire [2:0] next_slot = slot + 3'd1;
     wire conversion_end = converting && (slot == 3'd7);
+    wire test_code = (gray_in == TEST_GRAY);
+
+    // binary of the Gray register
+    logic [5:0] binary;
+    always_comb
+        for (int bit_index = 0; bit_index < 6; bit_index++)
+            binary[bit_index] = ^(gray >> bit_index);
 
     // state, counters and output register
     always_ff @(posedge clk or negedge run) begin
@@ -72,13 +84,21 @@ module sequencer #(
             slot <= '0;
             tests <= '0;
             last_was_test_code <= 1'b0;
+            gray <= '0;
+            code_due <= 1'b0;
+            column_due <= 1'b0;
             code <= '0;
             valid <= 1'b0;
             ready <= 1'b0;
             fault <= 1'b0;
             test_sel <= 1'b1;
         end else begin
-            valid <= 1'b0;
+            // binary code and valid, one clock after the Gray register
+            code_due <= conversion_end;
+            column_due <= conversion_end && (state == CONVERT);
+            valid <= column_due;
+            if (code_due) code <= binary;
+
             case (state)
                 IDLE: begin
                     state <= BIAS_WAIT;
@@ -104,19 +124,19 @@ module sequencer #(
                 SELF_TEST, CONVERT: begin
                     slot <= next_slot;
                     if (conversion_end) begin
-                        code <= code_in;
-                        if (state == CONVERT) begin
-                            valid <= 1'b1;
-                        end else if (code_in == TEST_CODE && last_was_test_code) begin
-                            state <= CONVERT;
-                            ready <= 1'b1;
-                            test_sel <= 1'b0;
-                        end else if (tests == 5'(TEST_LIMIT - 1)) begin
-                            state <= FAILED;
-                            fault <= 1'b1;
-                        end else begin
+                        gray <= gray_in;
+                        if (state == SELF_TEST) begin
+                            // counted whatever the code, to keep the code off this path
                             tests <= tests + 5'd1;
-                            last_was_test_code <= (code_in == TEST_CODE);
+                            last_was_test_code <= test_code;
+                            if (test_code && last_was_test_code) begin
+                                state <= CONVERT;
+                                ready <= 1'b1;
+                                test_sel <= 1'b0;
+                            end else if (tests == 5'(TEST_LIMIT - 1)) begin
+                                state <= FAILED;
+                                fault <= 1'b1;
+                            end
                         end
                     end
                 end
@@ -131,7 +151,7 @@ module sequencer #(
     // phases switched on the rising edge: they take the slot that starts at this edge
     wire [2:0] slot_after = (state == FIRST_AZ && wait_count == 7'(FIRST_AZ_CYCLES - 1)) ? 3'd0 : next_slot;
     wire converting_after = converting || (state == FIRST_AZ && wait_count == 7'(FIRST_AZ_CYCLES - 1));
-    wire leaving = conversion_end && (state == SELF_TEST) && !(code_in == TEST_CODE && last_was_test_code)
+    wire leaving = conversion_end && (state == SELF_TEST) && !(test_code && last_was_test_code)
                    && (tests == 5'(TEST_LIMIT - 1));
 
     // Most phases have one edge on the rising clock and the other on the falling one. Each is the

@@ -8,7 +8,7 @@ module sequencer_cosim (
     sequencer core (
         .clk          (din[0]),
         .enable       (din[1]),
-        .code_in      (din[7:2]),
+        .gray_in      (din[7:2]),
         .track        (dout[0]),
         .test_sel     (dout[1]),
         .coarse_strobe(dout[2]),

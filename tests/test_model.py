@@ -513,7 +513,7 @@ def test_coarse_stuck_low_shorts_segments():
     stuck[0, 3] = 0
     dies = dies.replace(stuck=stuck)
     missing = set(np.flatnonzero(missing_codes(params, dies)[0]))
-    assert missing == set(range(33, 48)) | set(range(49, 56)) | set(range(57, 63))
+    assert missing == set(range(33, 47)) | set(range(48, 64))
     assert not self_test(params, dies, np.random.default_rng(3)).fault[0]
 
 
@@ -521,7 +521,7 @@ def test_stuck_table():
     cases = {(case.comparator, case.stuck_at): case for case in stuck_outputs(parameters())}
     assert len(cases) == 32
     assert cases[("fine 1", 1)].fault and cases[("fine 1", 1)].missing_codes == 8
-    assert not cases[("coarse 4", 0)].fault and cases[("coarse 4", 0)].missing_codes == 28
+    assert not cases[("coarse 4", 0)].fault and cases[("coarse 4", 0)].missing_codes == 30
     assert not cases[("fine 8", 0)].fault and cases[("fine 8", 0)].missing_codes == 0
 
 

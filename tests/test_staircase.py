@@ -17,7 +17,8 @@ def quantiser_waves(schedule, offset_volts=0.0, bit_order=None, valid_missing=()
     for index in range(len(schedule.codes)):
         hold = schedule.first_column_ns + index * schedule.conversion_ns + 3 * schedule.period_ns
         sampled = np.interp(hold, input_times, input_volts) + offset_volts
-        update = schedule.first_column_ns + (index + 1) * schedule.conversion_ns
+        # code and valid come one clock after the conversion's end
+        update = schedule.first_column_ns + (index + 1) * schedule.conversion_ns + schedule.period_ns
         codes[time_ns >= update] = staircase.ideal_code(sampled)
         if index not in valid_missing:
             valid[(time_ns >= update) & (time_ns < update + schedule.period_ns)] = VDD

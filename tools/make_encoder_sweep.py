@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Write benches/encoder_sweep.sp: the encoder with each fine output swept across the supply in each segment."""
+
+import generated
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+# Gray bits of the two codes either side of fine j's transition in segment s
+low_bits, high_bits = [], []
+for s in range(8):
+    for j in range(9):
+        below, above = (gray(min(max(8 * s - 1 + j + step, 0), 63)) for step in (0, 1))
+        low_bits += [(below >> b) & 1 for b in range(6)]
+        high_bits += [(above >> b) & 1 for b in range(6)]
+
+o = []
+o.append("* Encoder with each fine output swept across the supply, the others at their rails, in each segment")
+o.append("")
+o.append(".include ../netlist/encoder.spice")
+o.append("")
+o.append("Vddd vddd 0 {vdd}")
+o.append("Xencoder " + " ".join(f"seg{s}" for s in range(8)))
+o.append("+ " + " ".join(f"fine{j}" for j in range(9)))
+o.append("+ " + " ".join(f"gray{b}" for b in range(6)) + " vddd 0 encoder")
+for s in range(8):
+    o.append(f"Vseg{s} seg{s} 0 0")
+for j in range(9):
+    o.append(f"Vfine{j} fine{j} 0 0")
+o.append("")
+o.append("* Loads: the sequencer's inputs")
+for b in range(6):
+    o.append(f"Xsequencer{b} gray{b} 0 0 vddd vddd sequencer{b} sky130_fd_sc_hd__inv_1")
+o.append("")
+o.append(".control")
+o.append("save " + " ".join(f"v(gray{b})" for b in range(6)) + " v(vddd)")
+o.append("op")
+o.append("let supply = v(vddd)")
+o.append("set supply = $&supply")
+o.append("")
+o.append("* Every Gray bit but the one that changes at the swept output's transition stays within a tenth")
+o.append("* of the supply of its rail, and that one goes from its lower code's value to its upper code's,")
+o.append("* crossing half the supply once.")
+o.append("setplot const")
+o.append("compose low_bits values " + " ".join(str(bit) for bit in low_bits))
+o.append("compose high_bits values " + " ".join(str(bit) for bit in high_bits))
+o.append("let split_bits = 0")
+o.append("let sweeps = 0")
+o.append("let s = 0")
+o.append("repeat 8")
+o.append("  let k = 0")
+o.append("  repeat 8")
+o.append("    let value = 0")
+o.append("    if abs(k - s) < 0.5")
+o.append("      let value = $supply")
+o.append("    end")
+o.append("    alter vseg$&k dc = $&value")
+o.append("    let k = k + 1")
+o.append("  end")
+o.append("  let j = 0")
+o.append("  repeat 9")
+o.append("    let k = 0")
+o.append("    repeat 9")
+o.append("      let value = 0")
+o.append("      if k < j - 0.5")
+o.append("        let value = $supply")
+o.append("      end")
+o.append("      alter vfine$&k dc = $&value")
+o.append("      let k = k + 1")
+o.append("    end")
+o.append("    dc vfine$&j 0 $supply 0.02")
+o.append("    let b = 0")
+o.append("    repeat 6")
+o.append("      let index = 6 * (9 * s + j) + b")
+o.append("      let low = low_bits[index]")
+o.append("      let high = high_bits[index]")
+o.append("      let level = v(gray$&b) / $supply")
+o.append("      let points = length(level)")
+o.append("      if abs(low - high) < 0.5")
+o.append("        if vecmax(abs(level - low)) > 0.1")
+o.append("          let split_bits = split_bits + 1")
+o.append("          echo segment $&s fine $&j swept: bit $&b leaves its rail")
+o.append("        end")
+o.append("      else")
+o.append("        let above = level gt 0.5")
+o.append("        let crossings = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)")
+o.append("        if crossings > 1.5 | abs(level[0] - low) > 0.1 | abs(level[points-1] - high) > 0.1")
+o.append("          let split_bits = split_bits + 1")
+o.append("          echo segment $&s fine $&j swept: bit $&b crosses $&crossings times")
+o.append("        end")
+o.append("      end")
+o.append("      let b = b + 1")
+o.append("    end")
+o.append("    let sweeps = sweeps + 1")
+o.append("    let j = j + 1")
+o.append("  end")
+o.append("  let s = s + 1")
+o.append("end")
+o.append("print split_bits sweeps")
+o.append(".endc")
+o.append("")
+o.append(".end")
+generated.write("benches/encoder_sweep.sp", "\n".join(o) + "\n", __file__)

@@ -96,7 +96,7 @@ Planted faults, each a patch that CI applies to a copy: the hold amplifier's fee
 | ready | output | self-test passed |
 | fault | output | self-test failed after 24 conversions |
 
-The column is sampled during the first three clocks of each conversion, and the hold edge comes three clocks after the code and valid update. During the self-test, code shows the test tap's result and valid stays low. After enable rises the sequencer waits 60 clocks for the bias and auto-zeroes for 80, so the self-test starts 0.73 us after enable at 25 MS/s.
+The column is sampled during the first three clocks of each conversion, and the hold edge comes two clocks after the code and valid update. The encoder gives its code in Gray, which the sequencer registers at the end of the conversion and shows in binary one clock later (doc/gray_code.md). During the self-test, code shows the test tap's result and valid stays low. After enable rises the sequencer waits 60 clocks for the bias and auto-zeroes for 80, so the self-test starts 0.73 us after enable at 25 MS/s.
 
 ## Layout of the project
 

@@ -11,7 +11,7 @@ akebi-column converts the column line of one column group of an image sensor, 0.
 
 ## Timing
 
-A conversion takes eight periods of the 200 MHz clock (40 ns), and the code follows one conversion later.
+A conversion takes eight periods of the 200 MHz clock (40 ns), and its code follows one conversion and one clock later.
 
 | Event | Time in the conversion |
 |---|---|
@@ -21,7 +21,8 @@ A conversion takes eight periods of the 200 MHz clock (40 ns), and the code foll
 | segment register takes the coarse thermometer | 25 ns |
 | fine capacitors on their taps, then on held | to 32.5 ns, from 32.8 ns |
 | fine strobe | 37.5 ns |
-| code and valid registered | 40 ns, shown through the next conversion |
+| encoder's Gray code registered | 40 ns |
+| code (binary) and valid | 45 ns, code shown through the next conversion, valid for one clock |
 
 ## Modes
 

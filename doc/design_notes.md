@@ -102,11 +102,11 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **CI past a 2-core machine's 120 minutes.** .ci/run on a clean clone of c1d70a8 with two runs at a time took 7,851 s and 247.5 CPU-minutes (doc/design_review.rst, R7), against about 6,564 s for a run of 83ddf6a cut short. The same circuits cost about a sixth more CPU time on this day (the agreement walk 21.2 to 21.7 CPU-seconds a conversion against 18.2 to 19.0), and the two lanes leave no slack for it. Not mended: the cut has to come from fewer or cheaper whole-converter conversions and start-ups, since no solver setting helps (above).
 
-**A coarser step limit for the bisections, tried and not kept.** The offset bisections run each 40 ns decision with a 50 ps step limit, about 800 time points a run, although a bisection reads only the latched output at its end. Run by hand on the decks of the CI run of e3190c2 at ss, beside up to five other runs: with 200 ps, fine_bank_offsets took 61 CPU-seconds against 119, with fine 0 and fine 8 one bisection step (62.5 uV) lower and fine 4 the same; the nominal comparator_offsets took 11 s against 22 with both trips the same; the 30 samples of comparator_offset took 8.4 s each against about 15 s, three of them one step off and the sigma 0.450 against 0.456 mV; the model's mismatch samples (seeds 1001 to 1004, 100 ps before) saved 4 to 24%, with one coarse offset one of its 0.125 mV steps off. With every bisection at 200 ps, signoff sim gave at ss comparator_offset 0.4502 mV sigma in 318 CPU-seconds and the model 100% yield and 37.17 dB (37.15 before) in 536 CPU-seconds, and model_agreement at tt 0.075 LSB with transition_error 1.18 mV (1.36 mV in CI, the same converter seen from a model level 62.5 uV away, inside the walk's 0.05 LSB grid; 13.5 CPU-seconds a conversion with four runs at a time). At ss the walk stopped on a stray code: conversion 36, input 0.551231 V, read 63 while walking T48 (Model, "A stray code from a late fine decision"). The converter is the one in CI; the model's levels had moved by a bisection step, and with them the walk's inputs. The step limit stays at 50 ps and about 10 CPU-minutes stay unsaved until the stray code is mended. Tried on the same decks and not kept either: device bypass in held_settling, which put held hundreds of millivolts off (0.357 V at the coarse strobe against 0.657 V); step limits of 0.5 and 1 ns in held_settling, which moved held at the fine strobe by up to 0.6 mV (1 ns saved a quarter); and `.options xtrtol=3` in the tt staircase, 774 CPU-seconds against 1,048 with the deck's own trtol of 1, side by side, with the same ready time (0.7933 us) and 6.690 against 6.702 mW, left out because xtrtol = 7 read code 31 at code 32's centre in every self-test conversion up to 1.05 us (valid low, ready never high), an error of more than 4.7 mV, so a looser trtol moves levels by more than the agreement walk resolves. The same tt staircase deck alone took 972 CPU-seconds (139 s to the first column sample at 905 ns, then 13 s a conversion), against about 1,300 s in the CI run of e3190c2 with eight runs at a time, so how busy the machine is moves CI's CPU time by up to a third.
+**Bisections at a 50 ps step limit.** The offset bisections ran each 40 ns decision with a 50 ps step limit, about 800 time points a run, although a bisection reads only the latched output at its end. Run by hand on the decks of the CI run of e3190c2 at ss, beside up to five other runs: with 200 ps, fine_bank_offsets took 61 CPU-seconds against 119, with fine 0 and fine 8 one bisection step (62.5 uV) lower and fine 4 the same; the nominal comparator_offsets took 11 s against 22 with both trips the same; the 30 samples of comparator_offset took 8.4 s each against about 15 s, three of them one step off and the sigma 0.450 against 0.456 mV; the model's mismatch samples (seeds 1001 to 1004, 100 ps before) saved 4 to 24%, with one coarse offset one of its 0.125 mV steps off. Every bisection now runs at 200 ps (adc_model/blocks.py, and comparator_offset's bisection; its resolve run keeps 50 ps, since it reads an edge time). signoff sim at ss with the binary encoder: comparator_offset 0.4502 mV sigma in 318 CPU-seconds; the model 100% yield and 37.17 dB (37.15 before) in 536 CPU-seconds, against 10.7 and 10.9 CPU-minutes in two earlier runs (Model, below); model_agreement at tt 0.075 LSB with transition_error 1.18 mV (1.36 mV in CI, the same converter seen from a model level 62.5 uV away, inside the walk's 0.05 LSB grid; 13.5 CPU-seconds a conversion with four runs at a time). At ss that walk stopped on a stray code, 63 at 0.551231 V while walking T48 (Model, "A stray code from a late fine decision"): the model's levels had moved by a bisection step, and with them the walk's inputs. The step limit was kept once the Gray code had mended the stray code: signoff sim of model_agreement at ss with both ran 61 conversions with no stray read, model_agreement 0.125 LSB and transition_error 1.77 mV, both at T58, whose walked level lay about 0.36 mV higher than in CI (a walk resolves 0.47 mV, and its inputs, hence each conversion's previous sample, follow the model's levels). The inputs were not those of the run that read 63.
 
-**Agreement bench reading a dead sequencer.** At ss the agreement bench stopped with "ready is still low after 4 self-test conversions" while the staircase at ss raised ready at 0.793 us. The same stop came from a checkout built with `make drawn` alone, whose build folder had no sequencer library: ngspice printed that d_cosim could not load it, ran on with the instance dead and still reached every stop, and the bench read a converter that never started (run folder of the agreement bench at ss, read line by line). The pipe-mode simulator now fails on ngspice's load error and names the library (tests/test_agreement.py runs a deck with a missing library), and the bench passes at ss once the library is built (`make` builds it before any bench).
+Tried on the same decks and not kept: device bypass in held_settling, which put held hundreds of millivolts off (0.357 V at the coarse strobe against 0.657 V); step limits of 0.5 and 1 ns in held_settling, which moved held at the fine strobe by up to 0.6 mV (1 ns saved a quarter); and `.options xtrtol=3` in the tt staircase, 774 CPU-seconds against 1,048 with the deck's own trtol of 1, side by side, with the same ready time (0.7933 us) and 6.690 against 6.702 mW, left out because xtrtol = 7 read code 31 at code 32's centre in every self-test conversion up to 1.05 us (valid low, ready never high), an error of more than 4.7 mV, so a looser trtol moves levels by more than the agreement walk resolves. The same tt staircase deck alone took 972 CPU-seconds (139 s to the first column sample at 905 ns, then 13 s a conversion), against about 1,300 s in the CI run of e3190c2 with eight runs at a time, so how busy the machine is moves CI's CPU time by up to a third.
 
-**Two planted faults that could not run.** .ci/run on a clean clone of the widened-ladder tree met every row (spec 26 of 26) but caught one planted fault of three. The dummy-switch patch still named the feedback switch at W = 2 um, and it stopped applying when the reworked hold amplifier widened S_fb to 4 um; nothing ran the patches before signoff did, and tests/test_faults.py now dry-runs every patch on the tree. Under the test-switch fault the model bench stopped in held_settling: the front end's squeezed range sent code 17's conversion to segment 3 (held 0.386 V), and the kick steps refused any conversion that had not selected its own code's segment, so the bench gave no SNDR for the fault to fail. The deck now prints the index of the segment each conversion selected, a share is read against that segment's mean tap, and two steps of one direction in one segment share their mean; the nominal design selects each code's own segment, so its figures are unchanged. With both mended, .ci/run caught all three faults; the test-switch fault gives 20.01 dB on the sndr row (model bench at ss under the fault).
+**A sweep in a converter-sized deck.** The first check that each fine output moves one Gray bit swept the fine outputs of a second encoder inside logic_decode. Each point of a DC sweep solves the whole deck, the segment decoder, the first encoder and their drivers as well, and the 72 sweeps took 8.5 CPU-minutes at tt, against about a minute for the rest of the bench. The sweep now has a deck of its own with the encoder alone (encoder_sweep, 72 CPU-seconds at tt). Its first run also stopped on "RHS invalid": the control section's save list named only the first encoder's nodes, so the second encoder's outputs were never kept.
 
 ## Layout
 
@@ -177,4 +177,4 @@ The share depends on the level at least as much as on the direction. At ss neith
 
 **Agreement with the widened ladder.** With the ladder's units four times as wide, the model of the second attempt (each fine comparator's mean from the bank run, now +0.72 to +1.53 mV from its tap at ss against 1.03 mV for the lone comparator) lies within 0.075 LSB of the converter over the 24 validation transitions at tt, ss and ff (signoff sim of model_agreement at each corner, extracted, 55 to 57 conversions a corner). Against the ideal quantiser the transitions still lie late at ss, by 0.8 to 1.65 mV, so the transition_error row misses by 0.05 mV there, inside the walk's 0.47 mV step, and stays in signoff/pending; most of it is the fine comparators' systematic offset after auto-zero. The model bench at ss on the widened ladder gave 100% yield of 1,000 dies and 37.15 dB for the lowest SNDR of 100 dies (signoff sim of model, ss).
 
-**A stray code from a late fine decision.** In the third transition_error attempt the agreement walk at ss read code 51 for an input walking T50, where only 49 and 50 belong. The run was repeated with the fine outputs and the encoder saved: fine 2, whose previous decision was 1, took about 1.2 ns after its strobe to fall to 0, as a comparator does with its input close to its trip point, and the code register took 51 about 2 ns after the strobe, while the encoder went from 50 to 49 (signoff sim of model_agreement at ss with the switched copies of the comparator). The code register takes the encoder at the end of the conversion, 2.5 ns after the fine strobe, so a fine decision that regenerates slowly at the slow corner can be caught mid-change; between two codes whose binary forms differ in many bits, as across a segment edge, the stray code can be far off. The walk refuses the read, as it should. The walks of the comparator as drawn read no stray code in CI, but they can: with the model's bank offsets one bisection step lower, the walk at ss read 63 at 0.551231 V while walking T48, where fine 0 of segment 6 decides between 47 and 48 (Benches, "A coarser step limit for the bisections"), so CI stays green only while the walk's inputs miss a slow decision. Not mended: taking the code on the falling clock edge after the conversion's end would give the fine decisions 4.5 ns, with code still steady at the rising edge where valid is high.
+**A stray code from a late fine decision.** In the third transition_error attempt the agreement walk at ss read code 51 for an input walking T50, where only 49 and 50 belong. The run was repeated with the fine outputs and the encoder saved: fine 2, whose previous decision was 1, took about 1.2 ns after its strobe to fall to 0, as a comparator does with its input close to its trip point, and the code register took 51 about 2 ns after the strobe, while the encoder went from 50 to 49 (signoff sim of model_agreement at ss with the switched copies of the comparator). The code register takes the encoder at the end of the conversion, 2.5 ns after the fine strobe, so a fine decision that regenerates slowly at the slow corner can be caught mid-change; between two codes whose binary forms differ in many bits, as across a segment edge, the stray code can be far off. The walk refuses the read, as it should. The walks of the comparator as drawn read no stray code in CI, but they can: with the model's bank offsets one bisection step lower, the walk at ss read 63 at 0.551231 V while walking T48, where fine 0 of segment 6 decides between 47 and 48 (Benches, "Bisections at a 50 ps step limit"), so CI stays green only while the walk's inputs miss a slow decision. Mended by a Gray code (doc/gray_code.md, doc/design_review.rst, R21): the encoder gives the code in Gray with each fine output reaching only the bit that changes at its own transition, so a late decision gives one of its two codes, and the sequencer registers the Gray code at 40 ns and the binary code one clock later. A later capture edge was the other way, but it would have held the segment register past 40 ns and moved the multiplexer's timing, which every block run of the model depends on.
