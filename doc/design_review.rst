@@ -180,6 +180,18 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        gave nothing (doc/design_notes.md, Benches): the time lies in the 421 whole-converter
        conversions of the staircases and the agreement walks and in their seven start-ups. The budget
        and the 2-core wall time stay open.
+       The 8-core run of e3190c2 (documents only since c1d70a8) was green in 2,935 s and 240.2
+       CPU-minutes (user 14,286 s, system 125 s). With every offset bisection at a 200 ps step limit
+       instead of 50 ps (about 10 CPU-minutes less, doc/design_notes.md, Benches) and the Gray encoder
+       with its sweep bench (about 4 CPU-minutes more), ``.ci/run`` on a clean clone of d8fd911 with two
+       runs at a time (``JOBS=2``), nothing else running beside it: green, 5,612 s wall and 177.8
+       CPU-minutes (user 10,576 s, system 90 s), spec 27 of 27 in 4,970 s and faults 3 of 3 in 550 s,
+       last lines SIGNOFF PASS for signoff/adc.toml and for signoff/fine_bank.toml. This is inside the
+       120 minutes and the 200 CPU-minutes. The agreement walk took 15.1 to 16.2 CPU-seconds a
+       conversion (19.7 to 21.7 in the run of c1d70a8), so much of the gain is a quieter machine, and a
+       day like that of c1d70a8 would put this tree near 230 CPU-minutes. The budget is met on this run
+       without the room that that spread asks for. A JOBS=2 run of e7ae550 was started the same day and
+       stopped after 31 minutes, when the Gray encoder replaced it.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
@@ -399,7 +411,7 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        signoff sim of model_agreement at ss with the Gray encoder and 200 ps bisections: 61 conversions and
        no stray read (model_agreement 0.125 LSB and transition_error 1.77 mV, both at T58). Its inputs
        differ from those of the run that read 63 (the model's T48 at 550.600 against 550.762 mV), so that
-       input was not repeated.
+       input was not repeated. The crossing runs (R5) were not run again with the Gray encoder.
 
 Review of the flip-around front end
 -----------------------------------
@@ -591,8 +603,8 @@ register on the way to the pins; G1 changed that.
      - minor
      - That check was dropped from the plan. gray, code and their pipeline flags are reset with the
        sequencer.
-     - Sequencer bench: unknown outputs after reset 0; a code loaded at a wrong edge still reads x and
-       fails the bench.
+     - Sequencer bench: unknown outputs after reset 0. The testbench drives gray_in to x outside its
+       window, so a code taken at a wrong edge would read x; no such mutant was run.
    * - G5
      - The old constant 6'd32 left in place compares with G(63), and every die would fault.
      - minor
@@ -620,7 +632,9 @@ register on the way to the pins; G1 changed that.
      - minor
      - None: a wrong decision needs more than one LSB of overdrive, so only a faulty comparator makes
        one, and the self-test is the place to catch it. Stated in doc/gray_code.md.
-     - None.
+     - The model's stuck-output table moved with the encoding (model bench at ss in the CI run of
+       d8fd911, datasheet): the code-32 self-test raises fault for 12 of the 32 single stuck outputs and
+       passes 20, against 15 and 17 before. Fine 3 stuck at 1, for one, now passes with 16 codes lost.
 
 Results of the review runs
 --------------------------

@@ -26,7 +26,7 @@ The track-and-hold is a flip-around stage (doc/front_end.md): in track the hold 
 
 ## Results
 
-Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (both run by `.ci/run` on a clean clone of 13f01ba on 2026-12-25, and again on a clean clone of c1d70a8, the same circuits, with two runs at a time, which gave every figure the same; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
+Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_bank.toml` on this tree (both run by `.ci/run` on a clean clone of d8fd911 on 2026-12-25 with two runs at a time; see "Running it" for the verdicts), at the bench and corner named: tt is 1.8 V and 27 C, ss is 1.7 V and -10 C with high resistors and capacitors, ff is 1.9 V and 70 C with low ones. "Extracted" means that the comparator and the fine bank are simulated as their capacitance-only extraction from the drawn layout (layout/fine_bank.py): Magic's netlist, with the parallel fingers of each transistor joined into one device of nf fingers and every wiring capacitor kept (layout/merge_fingers.py, checked by signoff against the schematic and against Magic's capacitance), with every other block as its schematic (transistors with junction areas and estimated wire loads); "schematic" means that the bench holds no drawn block. Where a row covers several corners or cases, the worst is shown with its corner, and the others or their range follow in brackets.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
@@ -34,31 +34,32 @@ Figures come from `signoff run signoff/adc.toml` and `signoff run signoff/fine_b
 | Codes correct, every corner | 0 wrong | 0 wrong at tt, ss and ff | staircase, extracted |
 | Enable to ready | 2 us | 0.793 us at ss (0.793 at tt and ff) | staircase, extracted |
 | Analog power at 25 MS/s, tt (vdda and the ladder's references) | 9 mW | 6.70 mW | staircase, tt, extracted |
-| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.46 mV | comparator_offset, ss, extracted comparator |
-| Held output error 12 ns after the hold edge | 1.5 mV | 0.096 mV | held_settling, ss, extracted banks |
+| Residual fine-comparator offset sigma, 30 samples | 1.5 mV | 0.45 mV | comparator_offset, ss, extracted comparator |
+| Held output error 12 ns after the hold edge | 1.5 mV | 0.097 mV | held_settling, ss, extracted banks |
 | Hold amplifier phase margin, track and four hold-phase loads | 60 deg | 69.6 deg at ff (30 values, up to 86.3) | buffer_loop, extracted banks |
 | Preamplifier phase margin in auto-zero, four loads | 60 deg | 63.6 deg at ss (12 values, up to 81.5) | autozero_loop, extracted comparator |
-| Model against transistors, largest transition difference, 24 validation transitions | 0.15 LSB | 0.075 LSB at tt, ss and ff | model_agreement, extracted |
+| Model against transistors, largest transition difference, 24 validation transitions | 0.15 LSB | 0.125 LSB at ss (0.075 at tt and ff) | model_agreement, extracted |
 | No missing code and self-test passed, of 1,000 dies, ss | 99% | 100% (no die faults at self-test) | model, ss, block runs on the extracted netlists |
-| SNDR after start-up, 11.896 MHz, lowest of 100 dies, ss | 34 dB | 37.15 dB (median 37.31 dB) | model, ss, block runs on the extracted netlists |
+| SNDR after start-up, 11.896 MHz, lowest of 100 dies, ss | 34 dB | 37.17 dB (median 37.32 dB) | model, ss, block runs on the extracted netlists |
 | Sequencer testbench failures | 0 | 0 | sequencer_bench, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | sequencer_bench, RTL in Icarus |
 | Routed sequencer violations (DRC, antenna, unrouted nets) | 0 | 0 | sequencer_flow, stock OpenROAD flow on sky130hd |
-| Routed sequencer worst setup slack, slow and fast corners, 5% derate | 0 ns | 0.144 ns | sequencer_flow |
-| Routed sequencer worst hold slack, slow and fast corners, 5% derate | 0 ns | 0.208 ns | sequencer_flow |
+| Routed sequencer worst setup slack, slow and fast corners, 5% derate | 0 ns | 0.149 ns | sequencer_flow |
+| Routed sequencer worst hold slack, slow and fast corners, 5% derate | 0 ns | 0.132 ns | sequencer_flow |
 | Stretch: codes correct at 30 MS/s, tt | 0 wrong | 0 wrong (ready 0.692 us) | staircase_30msps, tt, extracted |
-| Stretch: residual offset sigma | 1.0 mV | 0.46 mV | comparator_offset, ss, extracted comparator |
+| Stretch: residual offset sigma | 1.0 mV | 0.45 mV | comparator_offset, ss, extracted comparator |
 | Own: segment decoder and encoder, 88 vectors | 0 wrong | 0 wrong at tt, ss and ff | logic_decode, schematic |
+| Own: encoder Gray bits off their rail, or crossing twice, with one fine output swept across the supply, 72 sweeps | 0 | 0 at tt, ss and ff | encoder_sweep, schematic |
 | Own: held samples of an 11.914 MHz sine, rms residual after a sine fit | 1.0 mV | 0.153 mV at ss (0.048 to 0.153) | track_hold_sine, schematic |
 | Own: track-and-hold error at the code-32 centre, sigma of 30 samples | 0.8 mV | 0.042 mV | track_hold_static, ss, schematic |
 | Own: track-and-hold error at the code-32 centre, nominal | within 1 mV | 0.204 mV at ss (-0.177 to 0.204) | track_hold_static, schematic |
 | Own: column path against the self-test path | within 0.3 mV | 0.085 mV at ss (0.015 to 0.085) | track_hold_static, schematic |
 | Own: worst track-and-hold error at codes 0, 32 and 63 | 1.2 mV | 0.423 mV at ss (0.318 to 0.423) | track_hold_static, schematic |
-| Own: held at the coarse strobe after a full-scale step | 4 mV | 1.77 mV | held_settling, ss, extracted banks |
+| Own: held at the coarse strobe after a full-scale step | 4 mV | 1.76 mV | held_settling, ss, extracted banks |
 | Own: hold amplifier gain margin, track and nine hold-phase loads | 6 dB | 8.92 dB at ss (30 values, up to 15.5) | buffer_loop, extracted banks |
 | Own: held's operating point in the loop bench against its target | 5 mV | 1.12 mV at ff (9 values, from 0.14) | buffer_loop, extracted banks |
 | Own: hold amplifier reference moved from sampling to decision | 0.05 mV | 0.015 mV at ff (0.007 to 0.015) | held_settling, extracted banks |
-| Own, stretch: worst validation transition against the ideal quantiser | 1.6 mV | 1.65 mV at ss, missed (1.25 to 1.65; signoff/pending) | model_agreement, extracted |
+| Own, stretch: worst validation transition against the ideal quantiser | 1.6 mV | 1.77 mV at ss, missed (1.04 to 1.77; signoff/pending) | model_agreement, extracted |
 | Own: preamplifier phase margin, drawn comparator alone (signoff/fine_bank.toml) | 60 deg | 64.8 deg at ss (12 values up to 81.2) | autozero_loop, extracted comparator (Magic's netlist as it is, fingers not joined) |
 
 Every row of the specification is met at every corner that it names, on 24 validation transitions for model_agreement, so signoff/adc.toml ends SIGNOFF PASS. signoff/pending holds the project's own transition_error row, a stretch row that gates nothing, with its best figure and reason; the crossing cases of the hold amplifier are closed (doc/design_review.rst, R5 and R20). The datasheet (doc/datasheet.md, `make datasheet`) has the same rows with their margins, the power by block, the model's plots and the self-test's coverage.
@@ -124,7 +125,7 @@ On a fresh machine these two commands do all the set-up:
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of 13f01ba on 8 cores it took 2,750 s and 231.2 CPU-minutes and ended SIGNOFF PASS for both configurations (spec 26 of 26, faults 3 of 3). With two runs at a time (`JOBS=2`, as a 2-core machine runs it) the commit before, 83ddf6a, took 6,564 s and 212.5 CPU-minutes with two planted faults cut short, about 225 CPU-minutes for a whole run. On a clean clone of c1d70a8 (the same circuits, documents and the held_settling deck's measures changed) with two runs at a time (`JOBS=2`) it ended SIGNOFF PASS for both configurations (spec 26 of 26, faults 3 of 3) in 7,851 s and 247.5 CPU-minutes, so a 2-core machine of this kind would not finish inside its 120 minutes. All three are over the 200 CPU-minute budget, which stays open (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of d8fd911 with two runs at a time (`JOBS=2`, as a 2-core machine runs it), nothing else running beside it, it ended SIGNOFF PASS for both configurations (spec 27 of 27, faults 3 of 3) in 5,612 s and 177.8 CPU-minutes, inside the 120 minutes and the 200 CPU-minutes of the budget. The same kind of run of c1d70a8, before the Gray encoder and the coarser bisection step, took 7,851 s and 247.5 CPU-minutes on another day, when one conversion of the whole converter in the agreement walk cost 19.7 to 21.7 CPU-seconds against 15.1 to 16.2 in this run, so the machine's load moves CI's CPU time by up to a third and a busy day can still take it past the budget (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
 
 | Target | What it does |
 |---|---|

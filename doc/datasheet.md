@@ -42,7 +42,7 @@ akebi-column converts the column line of one column group of an image sensor, 0.
 
 ## Timing
 
-A conversion takes eight periods of the 200 MHz clock (40 ns), and the code follows one conversion later.
+A conversion takes eight periods of the 200 MHz clock (40 ns), and its code follows one conversion and one clock later.
 
 | Event | Time in the conversion |
 |---|---|
@@ -52,7 +52,8 @@ A conversion takes eight periods of the 200 MHz clock (40 ns), and the code foll
 | segment register takes the coarse thermometer | 25 ns |
 | fine capacitors on their taps, then on held | to 32.5 ns, from 32.8 ns |
 | fine strobe | 37.5 ns |
-| code and valid registered | 40 ns, shown through the next conversion |
+| encoder's Gray code registered | 40 ns |
+| code (binary) and valid | 45 ns, code shown through the next conversion, valid for one clock |
 
 ## Modes
 
@@ -73,32 +74,33 @@ Every row of the specification and of the project, from the last `signoff run si
 | Staircase over the 64 code centres at 25 MS/s, every code correct, typical | at most 0 codes | 0 codes at tt | +0 | staircase, extracted comparator and fine bank |
 | Staircase over the 64 code centres at 25 MS/s, every code correct, every corner | at most 0 codes | 0 codes at tt, ss and ff | +0 | staircase, extracted comparator and fine bank |
 | Enable to ready, with the sequencer, every corner | at most 2 us | 0.7933 us at ss (0.7933 at tt, 0.7932 at ff us) | +1.207 | staircase, extracted comparator and fine bank |
-| Analog power at 25 MS/s, typical | at most 9 mW | 6.702 mW at tt | +2.298 | staircase, extracted comparator and fine bank |
+| Analog power at 25 MS/s, typical | at most 9 mW | 6.698 mW at tt | +2.302 | staircase, extracted comparator and fine bank |
 | Every code correct at 30 MS/s, typical (stretch) | at most 0 codes | 0 codes at tt | +0 | staircase_30msps, extracted comparator and fine bank |
-| Residual fine-comparator offset sigma after auto-zero, no trim | at most 1.5 mV | 0.4562 mV at ss, sigma of 30 samples | +1.044 | comparator_offset, extracted comparator and fine bank |
-| Residual fine-comparator offset sigma, stretch (stretch) | at most 1 mV | 0.4562 mV at ss, sigma of 30 samples | +0.5438 | comparator_offset, extracted comparator and fine bank |
-| Held output error 12 ns after the hold edge, full-scale step, all sixteen coupling capacitors switching | at most 1.5 mV | 0.09601 mV at ss | +1.404 | held_settling, extracted comparator and fine bank |
+| Residual fine-comparator offset sigma after auto-zero, no trim | at most 1.5 mV | 0.4502 mV at ss, sigma of 30 samples | +1.05 | comparator_offset, extracted comparator and fine bank |
+| Residual fine-comparator offset sigma, stretch (stretch) | at most 1 mV | 0.4502 mV at ss, sigma of 30 samples | +0.5498 | comparator_offset, extracted comparator and fine bank |
+| Held output error 12 ns after the hold edge, full-scale step, all sixteen coupling capacitors switching | at most 1.5 mV | 0.09688 mV at ss | +1.403 | held_settling, extracted comparator and fine bank |
 | Phase margin of the unity-gain hold buffer, heaviest and lightest comparator load | at least 60 deg | 69.55 deg at ff (73.86 at tt, 80.68 at tt, 77.64 at tt, 80.17 at tt, 77.91 at tt, 76.91 at tt, 82.47 at tt, 79.86 at tt, 81.79 at tt, 78.84 at tt, 78.97 at ss, 84.69 at ss, 82.08 at ss, 84.1 at ss, 83.16 at ss, 81.29 at ss, 86.33 at ss, 83.28 at ss, 85.54 at ss, 82.18 at ss deg) | +9.553 | buffer_loop, extracted comparator and fine bank |
 | Phase margin of the preamplifier in its auto-zero loop | at least 60 deg | 63.57 deg at ss (75.07 at tt, 77.06 at tt, 76.1 at tt, 74.67 at tt, 80.51 at ff, 81.51 at ff, 81.29 at ff, 80.13 at ff deg) | +3.568 | autozero_loop, extracted comparator and fine bank |
-| Largest difference of model and transistor transition levels | at most 0.15 LSB | 0.075 LSB at tt, ss and ff | +0.075 | model against the whole converter, extracted comparator and fine bank |
+| Largest difference of model and transistor transition levels | at most 0.15 LSB | 0.125 LSB at ss (0.075 at tt, 0.075 at ff LSB) | +0.025 | model against the whole converter, extracted comparator and fine bank |
 | Dies that pass the self-test with no missing code, of 1,000, model with slow-corner parameters | at least 99 % | 100 % at ss | +1 | model, block runs at ss, extracted comparator and fine bank |
-| SNDR after start-up, 11.9 MHz input, model with slow-corner parameters | at least 34 dB | 37.15 dB at ss | +3.15 | model, block runs at ss, extracted comparator and fine bank |
+| SNDR after start-up, 11.9 MHz input, model with slow-corner parameters | at least 34 dB | 37.17 dB at ss | +3.17 | model, block runs at ss, extracted comparator and fine bank |
 | Failures of the self-checking sequencer bench | at most 0 checks | 0 checks | +0 | RTL in Icarus |
 | Unknown outputs after reset, Icarus | at most 0 outputs | 0 outputs | +0 | RTL in Icarus |
 | Violations of the routed sequencer: DRC, antenna and unrouted nets | at most 0 violations | 0 violations at the flow's slow and fast corners | +0 | routed sequencer, OpenROAD and OpenSTA |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1442 ns at the flow's slow and fast corners | +0.1442 | routed sequencer, OpenROAD and OpenSTA |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.208 ns at the flow's slow and fast corners | +0.208 | routed sequencer, OpenROAD and OpenSTA |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1492 ns at the flow's slow and fast corners | +0.1492 | routed sequencer, OpenROAD and OpenSTA |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 0.1315 ns at the flow's slow and fast corners | +0.1315 | routed sequencer, OpenROAD and OpenSTA |
 | Wrong codes of the segment decoder and encoder over every segment and fine count | at most 0 codes | 0 codes at tt, ss and ff | +0 | logic_decode, schematic |
+| Encoder Gray bits that leave their rail, or cross half the supply more than once, while one fine output is swept across the supply, every segment and fine output | at most 0 bits | 0 bits at tt, ss and ff | +0 | encoder_sweep, schematic |
 | Held samples of an 11.914 MHz sine through the column, rms residual after a sine fit at the known frequency | at most 1 mV | 0.1533 mV at ss (0.05369 at tt, 0.04833 at ff mV) | +0.8467 | track_hold_sine, schematic |
 | Track-and-hold error at the code-32 centre through the column path, mismatch | at most 0.8 mV | 0.0416 mV at ss, sigma of 30 samples | +0.7584 | track_hold_static, schematic |
 | Track-and-hold error at the code-32 centre through the column path, nominal devices | at least -1, at most 1 mV | 0.204 mV at ss (0.08372 at tt, -0.1765 at ff mV) | +0.796 | track_hold_static, schematic |
 | Column path against the self-test path at the code-32 centre | at least -0.3, at most 0.3 mV | 0.08501 mV at ss (0.06039 at tt, 0.01517 at ff mV) | +0.215 | track_hold_static, schematic |
 | Worst track-and-hold error at the centres of codes 0, 32 and 63, nominal devices | at most 1.2 mV | 0.4233 mV at ss (0.3209 at tt, 0.3177 at ff mV) | +0.7767 | track_hold_static, schematic |
-| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 1.768 mV at ss | +2.232 | held_settling, extracted comparator and fine bank |
+| Held output error at the coarse strobe (22.5 ns) after a full-scale step, against the 4 mV coarse tolerance | at most 4 mV | 1.763 mV at ss | +2.237 | held_settling, extracted comparator and fine bank |
 | Gain margin of the hold amplifier's loop, track and nine hold-phase loads | at least 6 dB | 8.921 dB at ss (10.87 at tt, 13.38 at tt, 11.18 at tt, 13.31 at tt, 11.31 at tt, 11.15 at tt, 12.93 at tt, 10.36 at tt, 12.79 at tt, 10.32 at tt, 12.3 at ff, 15.47 at ff, 12.78 at ff, 15.35 at ff, 13.06 at ff, 12.67 at ff, 15.26 at ff, 12.24 at ff, 15.05 at ff, 12.06 at ff dB) | +2.921 | buffer_loop, extracted comparator and fine bank |
 | Held's operating point in each hold-phase case of the loop bench, against the level that the case sets | at most 5 mV | 1.124 mV at ff (0.1402 at tt, 0.2495 at tt, 0.2061 at tt, 0.2809 at ss, 0.2195 at ss, 0.2446 at ss mV) | +3.876 | buffer_loop, extracted comparator and fine bank |
-| Hold amplifier reference moved between the sampling instant and the fine decision, full-scale steps | at most 0.05 mV | 0.0147 mV at ff (0.008392 at tt, 0.006862 at ss mV) | +0.0353 | held_settling, extracted comparator and fine bank |
-| Worst transition level of the converter against the ideal quantiser (0.1 V + n x 9.375 mV), over the agreement walk's validation transitions (stretch) | at most 1.6 mV | 1.653 mV at ss (1.361 at tt, 1.254 at ff mV) | -0.0526 | model against the whole converter, extracted comparator and fine bank |
+| Hold amplifier reference moved between the sampling instant and the fine decision, full-scale steps | at most 0.05 mV | 0.01468 mV at ff (0.008408 at tt, 0.006867 at ss mV) | +0.03532 | held_settling, extracted comparator and fine bank |
+| Worst transition level of the converter against the ideal quantiser (0.1 V + n x 9.375 mV), over the agreement walk's validation transitions (stretch) | at most 1.6 mV | 1.774 mV at ss (1.038 at tt, 1.227 at ff mV) | -0.1743 | model against the whole converter, extracted comparator and fine bank |
 
 The drawn comparator alone (`signoff run signoff/fine_bank.toml`):
 
@@ -122,52 +124,52 @@ Power at the typical corner. The whole comes from the staircase, converting at 2
 
 ## Linearity and SNDR (model, slow corner)
 
-The model (adc_model) takes every parameter from block runs at the slow corner: the ladder's taps, each comparator's residual offset (mean from a nominal bisection, sigma from the kit's mismatch samples at 0.33 mV), the track-and-hold's static error, tracking and settling, the fine auto-zero residue, and the noise. The comparator noise (0.50 mV rms) and the hold amplifier's noise (0.47 mV rms at held) are estimates from .noise, since ngspice has no periodic noise analysis. Of 1,000 dies 100.0% pass their self-test with no missing code and 0.0% fault. The lowest SNDR of 100 dies for an 11.896 MHz input is 37.15 dB (die 38), and the median is 37.31 dB.
+The model (adc_model) takes every parameter from block runs at the slow corner: the ladder's taps, each comparator's residual offset (mean from a nominal bisection, sigma from the kit's mismatch samples at 0.32 mV), the track-and-hold's static error, tracking and settling, the fine auto-zero residue, and the noise. The comparator noise (0.50 mV rms) and the hold amplifier's noise (0.47 mV rms at held) are estimates from .noise, since ngspice has no periodic noise analysis. Of 1,000 dies 100.0% pass their self-test with no missing code and 0.0% fault. The lowest SNDR of 100 dies for an 11.896 MHz input is 37.17 dB (die 38), and the median is 37.32 dB.
 
 ![Transfer and DNL of the die closest to a missing code, of 1,000 at the slow corner](datasheet_transfer.png)
 
-The die closest to a missing code is die 307, whose narrowest code is 0.785 LSB wide (DNL from -0.215 to +0.162 LSB).
+The die closest to a missing code is die 617, whose narrowest code is 0.793 LSB wide (DNL from -0.207 to +0.202 LSB).
 
 ![Spectrum of the lowest of 100 dies at the slow corner](datasheet_spectrum.png)
 
 ## Self-test coverage
 
-The self-test converts one level, the centre of code 32, so a comparator whose output is stuck at the value that it gives there is not seen. On the nominal die at the slow corner the model finds that the self-test raises fault for 15 of the 32 single stuck comparator outputs and passes 17:
+The self-test converts one level, the centre of code 32, so a comparator whose output is stuck at the value that it gives there is not seen. On the nominal die at the slow corner the model finds that the self-test raises fault for 12 of the 32 single stuck comparator outputs and passes 20:
 
 | Comparator | Stuck at | Self-test | Missing codes |
 |---|---|---|---|
 | coarse 1 | 0 | fault | 50 |
 | coarse 1 | 1 | passes | 7 |
-| coarse 2 | 0 | fault | 43 |
-| coarse 2 | 1 | passes | 14 |
-| coarse 3 | 0 | fault | 36 |
-| coarse 3 | 1 | passes | 22 |
-| coarse 4 | 0 | passes | 28 |
-| coarse 4 | 1 | passes | 30 |
-| coarse 5 | 0 | passes | 20 |
-| coarse 5 | 1 | fault | 38 |
-| coarse 6 | 0 | passes | 14 |
+| coarse 2 | 0 | fault | 46 |
+| coarse 2 | 1 | passes | 15 |
+| coarse 3 | 0 | fault | 35 |
+| coarse 3 | 1 | passes | 23 |
+| coarse 4 | 0 | passes | 30 |
+| coarse 4 | 1 | passes | 29 |
+| coarse 5 | 0 | passes | 22 |
+| coarse 5 | 1 | fault | 39 |
+| coarse 6 | 0 | passes | 15 |
 | coarse 6 | 1 | fault | 46 |
 | coarse 7 | 0 | passes | 7 |
 | coarse 7 | 1 | fault | 54 |
-| fine 0 | 0 | fault | 50 |
+| fine 0 | 0 | fault | 8 |
 | fine 0 | 1 | passes | 0 |
-| fine 1 | 0 | passes | 8 |
+| fine 1 | 0 | passes | 16 |
 | fine 1 | 1 | fault | 8 |
-| fine 2 | 0 | passes | 24 |
+| fine 2 | 0 | passes | 32 |
 | fine 2 | 1 | fault | 16 |
-| fine 3 | 0 | passes | 24 |
-| fine 3 | 1 | fault | 24 |
-| fine 4 | 0 | passes | 24 |
-| fine 4 | 1 | fault | 32 |
-| fine 5 | 0 | passes | 8 |
-| fine 5 | 1 | fault | 40 |
-| fine 6 | 0 | passes | 8 |
-| fine 6 | 1 | fault | 48 |
-| fine 7 | 0 | passes | 0 |
-| fine 7 | 1 | fault | 56 |
+| fine 3 | 0 | passes | 17 |
+| fine 3 | 1 | passes | 16 |
+| fine 4 | 0 | passes | 25 |
+| fine 4 | 1 | fault | 25 |
+| fine 5 | 0 | passes | 16 |
+| fine 5 | 1 | fault | 24 |
+| fine 6 | 0 | passes | 9 |
+| fine 6 | 1 | passes | 32 |
+| fine 7 | 0 | passes | 1 |
+| fine 7 | 1 | passes | 16 |
 | fine 8 | 0 | passes | 0 |
-| fine 8 | 1 | fault | 8 |
+| fine 8 | 1 | fault | 7 |
 
 ## Layout
 

@@ -45,4 +45,4 @@ The self-test compares the encoder's Gray code with G(32) = 6'b110000 at the 40 
 
 The sweep is static. It fails the binary encoder that this one replaces (221 bits, encoder_sweep at tt on that netlist), but a logically redundant path whose thresholds differ by less than a step, such as an XOR of a fine output with its own buffered copy, passes it. Such a path would be a design error that the netlist's one-term-per-input form rules out by reading.
 
-A single wrong fine output, as a stuck comparator makes, can now move the code by more than one code, where a bubble before moved it by one. A wrong decision needs more than one LSB of overdrive, so only a faulty comparator makes one, and the self-test is the place to catch it.
+A single wrong fine output, as a stuck comparator makes, can now move the code by more than one code, where a bubble before moved it by one. A wrong decision needs more than one LSB of overdrive, so only a faulty comparator makes one, and the self-test is the place to catch it. With the one-level self-test of today this costs coverage: on the model at ss it raises fault for 12 of the 32 single stuck comparator outputs, against 15 with the binary encoder.
