@@ -68,7 +68,7 @@ The drawn blocks pass DRC in KLayout and Magic, LVS and a capacitance-only extra
 
 ![Fine bank: nine comparators between two dummies, with the held, bias and phase rails along the bottom and top](doc/fine_bank.png)
 
-Crossings of the ranges (ss and ff at 1.7 V and 70 C, ss with low passives at -10 C, ff with high passives at 1.9 V and 70 C) are run by `make crossings` outside CI; their results and the two rows that they miss are in doc/design_review.rst (R5) and signoff/pending.
+Crossings of the ranges (ss and ff at 1.7 V and 70 C, ss with low passives at -10 C, ff with high passives at 1.9 V and 70 C) are run by `make crossings` outside CI; their results are in doc/design_review.rst (R5), where every row is met at every crossing with the reworked hold amplifier.
 
 ## Model, sequencer testbench and flow
 

@@ -62,9 +62,9 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Coarse decision 24 mV off held at 20 ns.** Moved to held at 17.8 ns, the seven coarse capacitors kick held by 40 to 63 mV, and with the coarse strobe at 20 ns held was still 10 to 24 mV off after a full-scale step (held_settling, tt and ss), past the one-LSB reach of the overrange. The coarse strobe now comes at 22.5 ns, the segment register at 25 ns and the fine auto-zero on its taps from 25.3 to 32.5 ns: held is within 2.2 mV at the coarse strobe at ss. Leaving held at 25 ns put the fine held switches' kick at 25 ns, 1.24 mV left at 27 ns, so the fine capacitors still leave held at 22.5 ns and float on their pre-charge until the multiplexer connects them (0.60 mV at 27 ns, ss).
 
-**Track loop at 56 deg at a crossing (closed by the output stage below).** At ss, 1.7 V, -10 C with low resistors and capacitors (ss_passives_low, benches/crossings.toml) the track loop has 56.0 deg (buffer_loop, extracted banks), against 76.0 deg at ss with high passives: the low MIM corner shrinks the Miller capacitor while slow devices lower the output pole. Attempts, each buffer_loop at that crossing: zero resistor 5 x 18 um instead of 5 x 14 um, 56.5 deg; 5 x 10 um, 52.9 deg; Miller capacitor 20 x 20 um instead of 18 x 18 um, 65.0 deg, with every hold case above 73 deg, but held 5.82 mV off at the coarse strobe at ss (held_coarse, 4 mV), 9.48 mV at ss_hot and 9.77 mV at ff_passives_high, because the coarse capacitors' kick then rings slower. The design keeps 18 x 18 um, and the crossing stands in signoff/pending.
+**Track loop at 56 deg at a crossing (closed by the output stage below).** At ss, 1.7 V, -10 C with low resistors and capacitors (ss_passives_low, benches/crossings.toml) the track loop has 56.0 deg (buffer_loop, extracted banks), against 76.0 deg at ss with high passives: the low MIM corner shrinks the Miller capacitor while slow devices lower the output pole. Attempts, each buffer_loop at that crossing: zero resistor 5 x 18 um instead of 5 x 14 um, 56.5 deg; 5 x 10 um, 52.9 deg; Miller capacitor 20 x 20 um instead of 18 x 18 um, 65.0 deg, with every hold case above 73 deg, but held 5.82 mV off at the coarse strobe at ss (held_coarse, 4 mV), 9.48 mV at ss_hot and 9.77 mV at ff_passives_high, because the coarse capacitors' kick then rings slower. The design kept 18 x 18 um, and the crossing stood in signoff/pending until the output stage below closed it.
 
-**Held 4.6 mV off at the coarse strobe at two crossings (closed by the output stage below).** The coarse capacitors' move onto held at 17.8 ns kicks it by 48 to 78 mV, and at ss_hot and ff_passives_high held is 4.57 and 4.63 mV off at 22.5 ns against the 4 mV coarse tolerance (held_settling, extracted banks); at the specification's corners it is 2.5 mV or less. Three attempts, each held_settling at both crossings (signoff sim of benches/crossings.toml, comparator and fine bank extracted by Magic): Miller capacitor 20 x 20 um, 9.48 and 9.77 mV (above); zero resistor 5 x 18 um instead of 5 x 14 um, 8.62 and 6.51 mV; Miller capacitor 17 x 17 um, 2.76 and 2.78 mV, met, but the hold amplifier's phase margin falls to 60.7 deg at ff (buffer_stability, at least 60, 65.0 deg with 18 x 18 um) and 51.0 deg at ss_passives_low, which leaves a specification row 0.7 deg from its limit. The design keeps 18 x 18 um: the crossing stands in signoff/pending with 2.76 mV as the best figure of the three. The staircases at ss_hot and ff_low_supply convert every code, so the overrange still absorbs the miss there.
+**Held 4.6 mV off at the coarse strobe at two crossings (closed by the output stage below).** The coarse capacitors' move onto held at 17.8 ns kicks it by 48 to 78 mV, and at ss_hot and ff_passives_high held is 4.57 and 4.63 mV off at 22.5 ns against the 4 mV coarse tolerance (held_settling, extracted banks); at the specification's corners it is 2.5 mV or less. Three attempts, each held_settling at both crossings (signoff sim of benches/crossings.toml, comparator and fine bank extracted by Magic): Miller capacitor 20 x 20 um, 9.48 and 9.77 mV (above); zero resistor 5 x 18 um instead of 5 x 14 um, 8.62 and 6.51 mV; Miller capacitor 17 x 17 um, 2.76 and 2.78 mV, met, but the hold amplifier's phase margin falls to 60.7 deg at ff (buffer_stability, at least 60, 65.0 deg with 18 x 18 um) and 51.0 deg at ss_passives_low, which leaves a specification row 0.7 deg from its limit. The design kept 18 x 18 um, and the crossing stood in signoff/pending with 2.76 mV as the best figure of the three until the output stage below closed it. The staircases at ss_hot and ff_low_supply convert every code, so the overrange still absorbs the miss there.
 
 **Held rang after every capacitor landing.** The fine capacitors' kick on held looked as if it depended on its direction: 0.4% of (mean tap - held) left at the fine strobe with held pushed up, 3.6% with held pulled down (held_settling, ss). Held's waveform after the landing showed a ring at about 700 MHz that lasted 5 ns, and the fine strobe caught it at some phase (0.1 to 0.9 mV at the centres of codes 17, 22, 41 and 46, ss, extracted banks). The loop gain with both banks on held had 70 to 80 deg of phase margin at its 190 MHz crossing, but the zero of the 1 kOhm nulling resistor sat at 300 MHz, below the 0.9 mA output stage's pole, so the loop gain stayed near 0 dB up to the -180 deg point at 600 MHz, with 4 dB of gain margin. Doubling the output current to 1.8 mA alone shortened the ring but kept it. With the zero resistor at 0.5 kOhm as well, the zero sits near 600 MHz and the gain margin is 9 to 15 dB, and held stays within 0.05 mV of its pre-landing level at the fine strobe at those four codes (a first cut with the old tail and S_fb, ss). buffer_loop now prints the gain margin of every case, and a row of our own holds it at 6 dB or more.
 
@@ -169,7 +169,7 @@ The share depends on the level at least as much as on the direction. At ss neith
 
 **Agreement walk over its CPU share.** With 24 transitions the bench took 1,279 CPU-seconds at tt and 1,583 at ss, against 745 s at tt with nine transitions and about 900 s that CI can give it at each of three corners (signoff sim of model_agreement under /usr/bin/time, two runs side by side on the shared machine). The bench prints where the time goes: at tt 137 s of block runs, 116 s of start-up and 1,016 s of walk over 55 conversions (ss: 129, 124 and 1,320 s over 69). The walk cannot go below two conversions a transition, and one conversion of the whole extracted converter costs 17 to 22 s (ngspice's statistics over 1,345 ns at tt: 10,094 equations, 13,206 time points, two thirds of the time in evaluating devices). The column walk now starts in the conversion after ready rises, two conversions before the staircase's schedule, and once the queue is empty an idle lane takes the next step of a walk still going. Tried and not kept: ngspice sets trtol to 1 whenever the d_cosim device is present, which is why trtol = 10 made no difference on the staircases, and its option xtrtol = 7 took a third off each conversion (12 s against 19 s, side by side) but moved the code read at the model's T1 from 0 to 1, a shift inside the 0.05 LSB step that the walk resolves. Not mended in this change: three corners now cost about 70 CPU-minutes, where nine transitions cost about 37.
 
-**The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. This overshoots: the walk now falls against the model from fine 1 to fine 7 (segment 1 at ss: +0.175 to -0.075 LSB; segment 6: +0.025 to -0.175 LSB), so the converter rises across a segment about half as much as the bank run, and model_agreement is 0.125 LSB at tt and ff and 0.175 LSB at ss (signoff sim of model_agreement, extracted). Not mended: the row is in signoff/pending with that figure. One difference between the bank run and the converter is found and not yet understood: in the converter the previous segment stays on the lines until 20 ns while the fine capacitors' tap and held switches are both on, and a bank run with segment 4 selected from 0 ns put every decision outside its +-8 mV window, both with held on 300 Ohm and on 1 Ohm and with the phase drivers in place of the bench's sources (ss, extracted). The rise across a segment is also the largest part of the transition_error row, which stays in signoff/pending.
+**The fine comparators' decision moves with their place in the bank.** With the reworked hold amplifier and the kick shares by direction, the validation walk still put T30 0.225 LSB above the model at ss, and within each segment the walked transitions rose against the model from fine 1 to fine 7 (segment 1: +0.025 to +0.175 LSB; segment 6: -0.125 to +0.075 LSB). Held itself does not carry it: at the fine strobe of held_settling's kick steps, every fine comparator's plate sat within 0.04 mV of held, and held within 0.14 mV of the input (held_settling at ss with the plates saved, extracted). The model took every fine comparator's mean from one comparator alone on T32. Bisected inside the whole fine bank, with the references lowered by j LSB so that fine j's tap lies on T32's level and the other eight taps round it as in the converter, fine 0, 4 and 8 decide at -0.72, +1.41 and +3.47 mV from their taps at ss, against +0.91 mV for the lone comparator (-0.03, +1.09 and +2.22 mV at tt; +0.09, +0.66 and +1.22 mV at ff; block run fine_bank_offsets, extracted). The schematic bank gives the same slope at ss (-1.03, +0.78 and +2.41 mV with held on a 1 Ohm source), so it is not a drawn coupling. It stays when nbias carries 1 uF (-0.59, +1.28, +2.91 mV, extracted) and when the phase lines are driven through 0.1 Ohm instead of 200 Ohm (-0.97, +0.78, +2.41 mV, schematic), so neither the shared bias line nor the phase drivers carry it; the path between the comparators is not found yet. The model now takes each fine comparator's mean from the bank run (adc_model/blocks.py, fine_bank_offsets, interpolated between fine 0, 4 and 8), whose held stays within 8 mV of 0.4 V, inside the calibration set. This overshoots: the walk now falls against the model from fine 1 to fine 7 (segment 1 at ss: +0.175 to -0.075 LSB; segment 6: +0.025 to -0.175 LSB), so the converter rises across a segment about half as much as the bank run, and model_agreement is 0.125 LSB at tt and ff and 0.175 LSB at ss (signoff sim of model_agreement, extracted). Not mended then: the row stood in signoff/pending with that figure until the widened ladder below brought it within its limit. One difference between the bank run and the converter is found and not yet understood: in the converter the previous segment stays on the lines until 20 ns while the fine capacitors' tap and held switches are both on, and a bank run with segment 4 selected from 0 ns put every decision outside its +-8 mV window, both with held on 300 Ohm and on 1 Ohm and with the phase drivers in place of the bench's sources (ss, extracted). The rise across a segment is also the largest part of the transition_error row, which stays in signoff/pending.
 
 **A converter trim that extrapolated.** The third attempt at model_agreement fitted three terms on five transitions of the converter itself (T18, T23, T28, T42 and T46, next to calibration codes and apart from the validation set), walked in the same run before the model was frozen: an offset, a slope with the deciding fine comparator's place in the bank and a slope with the level, least squares, on the model without the bank run. With the 5.73 um ladder it gave 0.125 LSB at tt, 0.225 LSB at ss (T48, decided by coarse 6) and 0.125 LSB at ff; transition_error 1.94, 3.13 and 1.59 mV (signoff sim of model_agreement, extracted, one run a corner). With the widened ladder it gave 0.125 LSB at tt, 0.075 LSB at ss and 0.175 LSB at ff, where T4 (0.1375 V) fell 0.175 LSB below the trimmed model: the level slope, fitted between 0.27 and 0.53 V, moved T4 by 0.12 LSB. Read against the same walks, the untrimmed model lay within 0.105 LSB at every corner and the model with the bank run within 0.108 LSB (estimates from the walked brackets, 0.025 LSB each way). The trim is not kept; the agreement bench judges the model bench's own model, bank run included.
 
