@@ -69,7 +69,7 @@ fine_bank_run: deps sequencer drawn
 # each corner is a target of its own, so that make -j runs them side by side, one ngspice thread each
 CROSSINGS := ss_hot ff_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := track_hold_static track_hold_sine held_settling buffer_loop autozero_loop comparator_offset \
-	ladder logic_decode fine_bank
+	ladder logic_decode encoder_sweep fine_bank
 STAIRCASE_CROSSINGS := ss_hot ff_low_supply
 
 crossings: $(addprefix crossing-,$(CROSSINGS)) $(addprefix crossing-staircase-,$(STAIRCASE_CROSSINGS))

@@ -84,8 +84,10 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        buffer_stability at ss_passives_low (56.0 deg, track loop) and held_coarse at ss_hot and
        ff_passives_high (4.57 and 4.63 mV). The reworked hold amplifier (R17, R20) meets both there:
        62.7 deg, 2.82 and 3.74 mV (results below). Staircases: 0 code errors at ss_hot and ff_low_supply, ready 0.793 us, 4.45 and 4.59 mW.
-       The crossings ran on Magic's netlist of the drawn blocks before its fingers were joined and
-       before the staircase decks took device bypass (R7); they were not run again after.
+       Those first runs used Magic's netlist of the drawn blocks before its fingers were joined and
+       before the staircase decks took device bypass (R7). Every crossing bench and both staircases
+       were run again on 649f99a (the reworked hold amplifier, the widened ladder, the Gray encoder,
+       joined fingers): every row met at every crossing (third table below).
    * - R6
      - The SNDR budget used the average die, but the row takes the lowest of 100. The fine offsets repeat
        in every segment, so the 99th-percentile die's offset pattern is 2.33 mV rms at 1.5 mV sigma, which
@@ -411,7 +413,8 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        signoff sim of model_agreement at ss with the Gray encoder and 200 ps bisections: 61 conversions and
        no stray read (model_agreement 0.125 LSB and transition_error 1.77 mV, both at T58). Its inputs
        differ from those of the run that read 63 (the model's T48 at 550.600 against 550.762 mV), so that
-       input was not repeated. The crossing runs (R5) were not run again with the Gray encoder.
+       input was not repeated. With the Gray encoder the crossing runs (R5) were run again on 649f99a:
+       encoder_one_bit 0 bits and both crossing staircases 0 code errors.
 
 Review of the flip-around front end
 -----------------------------------
@@ -874,8 +877,119 @@ the four crossings (signoff sim of benches/crossings.toml, schematic hold amplif
      - not run
      - not run
 
-Every row is met at every crossing. The comparator, the ladder and the logic did not change, so
-autozero_loop, comparator_offset, the fine-bank run, logic_decode and the ladder run were not run again.
+Every row is met at every crossing. The comparator, the ladder and the logic did not change then, so
+autozero_loop, comparator_offset, the fine-bank run, logic_decode and the ladder run were not run again
+with that table.
+
+Every crossing bench, encoder_sweep and both crossing staircases were run again on 649f99a, with the
+ladder's units four times as wide, the Gray encoder and the sequencer that registers it, and the joined
+fingers of the drawn blocks (``make -j 6 -k crossings`` on a clean clone, and ``signoff sim
+benches/crossings.toml encoder_sweep`` at each crossing; 2026-12-25). The hold amplifier, the comparator
+and the fine bank are those of the tables above. Each bench ran once at each crossing, mismatch rows with
+their 30 fixed-seed samples; the comparator and the fine bank are extracted, the rest schematic. All 68
+rows that signoff printed were met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_hot
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - th_residual (1.0 mV)
+     - 0.162
+     - 0.109
+     - 0.116
+     - 0.056
+   * - th_offset_sigma (0.8 mV)
+     - 0.047
+     - 0.060
+     - 0.055
+     - 0.047
+   * - th_column_error (1.0 mV)
+     - 0.162
+     - 0.075
+     - 0.263
+     - -0.083
+   * - th_path_match (0.3 mV)
+     - 0.066
+     - 0.096
+     - 0.099
+     - 0.043
+   * - th_static_error (1.2 mV)
+     - 0.421
+     - 0.310
+     - 0.485
+     - 0.261
+   * - held_settling (1.5 mV)
+     - 0.155
+     - 0.079
+     - 0.121
+     - 0.299
+   * - held_coarse (4 mV)
+     - 2.82
+     - 0.42
+     - 0.34
+     - 3.74
+   * - th_reference_move (0.05 mV)
+     - 0.004
+     - 0.014
+     - 0.021
+     - 0.008
+   * - buffer_stability (60 deg), worst case
+     - 76.7
+     - 68.3
+     - 62.7 (track)
+     - 82.0
+   * - buffer_gain_margin (6 dB), worst case
+     - 9.6
+     - 12.2
+     - 10.3
+     - 10.6
+   * - buffer_servo (5 mV), worst case
+     - 0.12
+     - 0.63
+     - 0.35
+     - 1.05
+   * - autozero_stability (60 deg), worst case
+     - 70.4
+     - 77.5
+     - 69.2
+     - 80.7
+   * - offset_sigma (1.5 mV), 30 samples
+     - 0.52
+     - 0.75
+     - 0.68
+     - 0.58
+   * - fine-bank residue (0.3 mV), largest tap-side error of its 126 readings
+     - 0.220
+     - 0.081
+     - 0.126
+     - 0.083
+   * - decode_errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - encoder_one_bit (0), 72 sweeps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ladder current (mA)
+     - 0.553
+     - 0.725
+     - 0.740
+     - 0.553
+   * - staircase code errors (0), ready, power
+     - 0, 0.793 us, 6.26 mW
+     - 0, 0.793 us, 6.41 mW
+     - not run
+     - not run
+
+The whole-converter agreement walk (model_agreement, transition_error) was not run at the crossings.
+
 Before the rework two rows missed at the crossings:
 
 - buffer_stability at ss_passives_low: the track loop has 56.0 deg. Slow devices lower the output
