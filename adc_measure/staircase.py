@@ -22,6 +22,9 @@ SELF_TEST_CONVERSIONS = 4
 # on that edge and the next, leaves reset one edge later, then waits 60 clocks and auto-zeroes for 80.
 FIRST_TEST_CLOCKS = 2 + 3 + 60 + 80
 CODE_BITS = 6
+# The sequencer registers the encoder's Gray code at the end of a conversion and puts out its binary
+# and valid one clock later; both are read in the middle of that clock.
+READ_AFTER_CONVERSION_CLOCKS = 1.5
 
 
 @dataclass(frozen=True)
@@ -53,7 +56,7 @@ class Schedule:
 
     def read_times_ns(self):
         """Middle of the second clock of the conversion after each sample, where valid is high."""
-        return [self.first_column_ns + (index + 1) * self.conversion_ns + 1.5 * self.period_ns for index in range(len(self.codes))]
+        return [self.first_column_ns + (index + 1) * self.conversion_ns + READ_AFTER_CONVERSION_CLOCKS * self.period_ns for index in range(len(self.codes))]
 
 
 def centre(code):

@@ -52,7 +52,16 @@ from pathlib import Path
 import numpy as np
 
 from adc_measure.converter_deck import deck
-from adc_measure.staircase import CLOCKS_PER_CONVERSION, CODE_BITS, FIRST_TEST_CLOCKS, LSB, SELF_TEST_CONVERSIONS, VREFL, Schedule
+from adc_measure.staircase import (
+    CLOCKS_PER_CONVERSION,
+    CODE_BITS,
+    FIRST_TEST_CLOCKS,
+    LSB,
+    READ_AFTER_CONVERSION_CLOCKS,
+    SELF_TEST_CONVERSIONS,
+    VREFL,
+    Schedule,
+)
 
 from . import blocks
 from .comparators import coarse_decisions
@@ -465,7 +474,7 @@ class Timing:
 
     def read_ns(self, conversion):
         """Middle of the second clock of the next conversion, where the code is out and valid high."""
-        return self.first_column_ns + (conversion + 1) * self.conversion_ns + 1.5 * self.period_ns
+        return self.first_column_ns + (conversion + 1) * self.conversion_ns + READ_AFTER_CONVERSION_CLOCKS * self.period_ns
 
     def input_ns(self, conversion):
         """In the hold phase of the conversion before."""
