@@ -194,6 +194,15 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        day like that of c1d70a8 would put this tree near 230 CPU-minutes. The budget is met on this run
        without the room that that spread asks for. A JOBS=2 run of e7ae550 was started the same day and
        stopped after 31 minutes, when the Gray encoder replaced it.
+       For this landing, ``.ci/run`` on a clean clone of d7e266c (d8fd911's circuits and benches, with the
+       read time after a conversion made one constant and the crossings target running encoder_sweep)
+       pinned to two cores (``taskset -c 0,1``) with ``JOBS=2``, as a 2-core machine runs it, empty HOME,
+       nothing else running: green, 4,262 s wall (71.0 minutes) and 133.4 CPU-minutes (user 7,928 s,
+       system 77 s), spec 27 of 27 in 3,708 s and faults 3 of 3 in 471 s, last lines SIGNOFF PASS for
+       signoff/adc.toml and for signoff/fine_bank.toml, every figure of the spec's values the same as
+       the 8-core run of c44bea1 the same day (1,724 s wall, 147.8 CPU-minutes). It cost less CPU time
+       than that run and than the unpinned JOBS=2 run of d8fd911 on another day (177.8); the cause of
+       the spread was not run apart.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
