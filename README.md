@@ -91,7 +91,7 @@ Planted faults, each a patch that CI applies to a copy: the hold amplifier's fee
 | vrefl, vrefh | input | ladder references, 0.1 V and 0.7 V |
 | ibias | input | 10 uA bias current into the pin |
 | clk | input | 200 MHz conversion clock, eight periods a conversion |
-| enable | input | low: biases off, sequencer in reset |
+| enable | input | low: biases off, sequencer in reset. Hold it low until vdda, vddd, vrefl, vrefh, ibias and clk are up and within range. It is the sequencer's only reset, so it must not be tied to a supply. |
 | code0..code5 | output | code, code0 the LSB, one conversion of latency |
 | valid | output | high for one clock with each new code from a column sample |
 | ready | output | self-test passed |

@@ -34,7 +34,7 @@ akebi-column converts the column line of one column group of an image sensor, 0.
 | vrefl, vrefh | input | ladder references, 0.1 V and 0.7 V |
 | ibias | input | 10 uA bias current into the pin |
 | clk | input | 200 MHz conversion clock, eight periods a conversion |
-| enable | input | low: biases off, sequencer in reset |
+| enable | input | low: biases off, sequencer in reset. Hold it low until vdda, vddd, vrefl, vrefh, ibias and clk are up and within range. It is the sequencer's only reset, so it must not be tied to a supply. |
 | code0..code5 | output | code, code0 the LSB, one conversion of latency |
 | valid | output | high for one clock with each new code from a column sample |
 | ready | output | self-test passed |
@@ -60,7 +60,7 @@ A conversion takes eight periods of the 200 MHz clock (40 ns), and its code foll
 | Mode | Entered by | Outputs |
 |---|---|---|
 | off | enable low | every bias off, sequencer in reset, valid, ready and fault low |
-| start-up | enable rising | 60 clocks of bias wait, then 80 clocks of auto-zero with every capacitor on its tap |
+| start-up | enable rising, after the supplies, references, ibias and clk are up | 60 clocks of bias wait, then 80 clocks of auto-zero with every capacitor on its tap |
 | self-test | after the auto-zero | the code-32 centre tap converted in place of the column; code shows each result, valid stays low |
 | ready | two 32s in a row | the column is sampled, valid is high for one clock with each code |
 | fault | 24 self-test conversions without two 32s in a row | ready stays low until enable falls |

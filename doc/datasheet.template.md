@@ -29,7 +29,7 @@ A conversion takes eight periods of the 200 MHz clock (40 ns), and its code foll
 | Mode | Entered by | Outputs |
 |---|---|---|
 | off | enable low | every bias off, sequencer in reset, valid, ready and fault low |
-| start-up | enable rising | 60 clocks of bias wait, then 80 clocks of auto-zero with every capacitor on its tap |
+| start-up | enable rising, after the supplies, references, ibias and clk are up | 60 clocks of bias wait, then 80 clocks of auto-zero with every capacitor on its tap |
 | self-test | after the auto-zero | the code-32 centre tap converted in place of the column; code shows each result, valid stays low |
 | ready | two 32s in a row | the column is sampled, valid is high for one clock with each code |
 | fault | 24 self-test conversions without two 32s in a row | ready stays low until enable falls |
