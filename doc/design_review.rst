@@ -203,6 +203,15 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        the 8-core run of c44bea1 the same day (1,724 s wall, 147.8 CPU-minutes). It cost less CPU time
        than that run and than the unpinned JOBS=2 run of d8fd911 on another day (177.8); the cause of
        the spread was not run apart.
+       ``.ci/run`` on a clean clone of 24418ba (d7e266c's circuits, benches and logic; documents only
+       since) run the same way, pinned to two cores with ``JOBS=2``, empty HOME, nothing else running:
+       green, but 9,214 s wall (153.6 minutes) and 293.7 CPU-minutes (user 17,499 s, system 121 s), spec
+       27 of 27 in 8,332 s and faults 3 of 3 in 699 s, last lines SIGNOFF PASS for signoff/adc.toml and
+       for signoff/fine_bank.toml, every figure of the spec's values the same as the run of d7e266c. The
+       agreement walk took 26.2, 27.1 and 29.1 CPU-seconds a conversion at tt, ss and ff (15.1 to 16.2
+       in the run of d8fd911), so the same tree cost 2.2 times the CPU time of the run of d7e266c, with
+       under 0.1% steal time read from /proc/stat. This run is past both the 120 minutes and the 200
+       CPU-minutes; the budget stays open.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on
