@@ -210,8 +210,12 @@ capacitance-only extraction from layout/fine_bank.py and everything else is sche
        for signoff/fine_bank.toml, every figure of the spec's values the same as the run of d7e266c. The
        agreement walk took 26.2, 27.1 and 29.1 CPU-seconds a conversion at tt, ss and ff (15.1 to 16.2
        in the run of d8fd911), so the same tree cost 2.2 times the CPU time of the run of d7e266c, with
-       under 0.1% steal time read from /proc/stat. This run is past both the 120 minutes and the 200
-       CPU-minutes; the budget stays open.
+       under 0.1% steal time read from /proc/stat. For this landing, the same kind of run of 053e407
+       (documents only since 24418ba), right after it: green, 7,776 s wall (129.6 minutes) and 247.8
+       CPU-minutes (user 14,759 s, system 108 s), spec 27 of 27 in 7,039 s and faults 3 of 3 in 601 s,
+       last lines SIGNOFF PASS for signoff/adc.toml and for signoff/fine_bank.toml, every figure the
+       same, the walk at 23.2, 22.6 and 20.0 CPU-seconds a conversion at tt, ss and ff. Both runs are
+       past the 120 minutes and the 200 CPU-minutes; the budget stays open.
    * - S1
      - Every term of the model is a fixed shift of a transition level or Gaussian noise, so it gives the
        same SNDR at 11.9 MHz as near DC. A sampling switch of 0.3 kOhm at 0.1 V and 2 kOhm at 0.7 V on

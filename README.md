@@ -125,7 +125,7 @@ On a fresh machine these two commands do all the set-up:
     make typical     # the main job: the whole converter's staircase at the typical corner
     make test        # the tests: pytest, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of d8fd911 with two runs at a time (`JOBS=2`, as a 2-core machine runs it), nothing else running beside it, it ended SIGNOFF PASS for both configurations (spec 27 of 27, faults 3 of 3) in 5,612 s and 177.8 CPU-minutes, inside the 120 minutes and the 200 CPU-minutes of the budget. Pinned to two cores (`taskset -c 0,1`, `JOBS=2`), `.ci/run` on a clean clone of d7e266c, the same circuits and benches, was green in 4,262 s and 133.4 CPU-minutes with every figure the same. The same kind of pinned run of 24418ba (documents only since d7e266c) was green with every figure the same but took 9,214 s and 293.7 CPU-minutes, past both limits, on a day when one conversion of the agreement walk cost 26.2 to 29.1 CPU-seconds. The same kind of run of c1d70a8, before the Gray encoder and the coarser bisection step, took 7,851 s and 247.5 CPU-minutes on another day, when one conversion of the whole converter in the agreement walk cost 19.7 to 21.7 CPU-seconds against 15.1 to 16.2 in this run, so the machine's load moves CI's CPU time by up to a third and a busy day can still take it past the budget (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
+CI runs `.ci/run`, which installs the packages, builds everything from source, calls `make test` and prints its wall and CPU time. On a clean clone of d8fd911 with two runs at a time (`JOBS=2`, as a 2-core machine runs it), nothing else running beside it, it ended SIGNOFF PASS for both configurations (spec 27 of 27, faults 3 of 3) in 5,612 s and 177.8 CPU-minutes, inside the 120 minutes and the 200 CPU-minutes of the budget. Pinned to two cores (`taskset -c 0,1`, `JOBS=2`), `.ci/run` on a clean clone of d7e266c, the same circuits and benches, was green in 4,262 s and 133.4 CPU-minutes with every figure the same. The same kind of pinned runs of 24418ba and 053e407 (documents only since d7e266c) were green with every figure the same but took 9,214 s and 293.7 CPU-minutes, then 7,776 s and 247.8 CPU-minutes, past both limits, on a day when one conversion of the agreement walk cost 20.0 to 29.1 CPU-seconds. The same kind of run of c1d70a8, before the Gray encoder and the coarser bisection step, took 7,851 s and 247.5 CPU-minutes on another day, when one conversion of the whole converter in the agreement walk cost 19.7 to 21.7 CPU-seconds against 15.1 to 16.2 in this run, so the machine's load moves CI's CPU time by up to a third and a busy day can still take it past the budget (doc/design_review.rst, R7). `make test` runs one ngspice run a core; `make test JOBS=2` runs it as a 2-core machine does. Other targets:
 
 | Target | What it does |
 |---|---|

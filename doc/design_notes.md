@@ -102,7 +102,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 
 **Solver settings that do not buy CPU time.** To bring CI under 200 CPU-minutes, the first 1,505 ns of the tt staircase (the start-up and 15 conversions) were run with other ngspice settings, five runs side by side: the deck's own (reltol 2e-3, KLU, bypass) took 430 CPU-seconds and 13,384 time points; Gear integration 500 s and 16,524 points; trtol = 14 the same points as the deck's own; abstol = 1e-10 with vntol = 1e-5 401 s; and the default reltol of 1e-3, run later beside eight other runs, 392 s with 15,694 points. Gear is dearer and the rest lie within the spread that runs side by side give each other, so none was taken. About 500 time points fall in each 40 ns conversion, 10 to 20 at each clock edge, and the 0.7 us of bias wait and first auto-zero costs about 5 points a nanosecond for the clock alone. The CPU time lies in the 421 whole-converter conversions of the staircases and the agreement walks (about 18 CPU-seconds each) and their seven start-ups (about 160 s each), which no setting above changes.
 
-**CI past a 2-core machine's 120 minutes.** .ci/run on a clean clone of c1d70a8 with two runs at a time took 7,851 s and 247.5 CPU-minutes (doc/design_review.rst, R7), against about 6,564 s for a run of 83ddf6a cut short. The same circuits cost about a sixth more CPU time on this day (the agreement walk 21.2 to 21.7 CPU-seconds a conversion against 18.2 to 19.0), and the two lanes leave no slack for it. Not mended: the cut has to come from fewer or cheaper whole-converter conversions and start-ups, since no solver setting helps (above). With every bisection at 200 ps and on a quieter day, .ci/run of d8fd911 with two runs at a time took 5,612 s and 177.8 CPU-minutes, inside both limits, but its walk cost 15.1 to 16.2 CPU-seconds a conversion, so on a day like that of c1d70a8 the same tree would come near 235 CPU-minutes (doc/design_review.rst, R7). On a slower day still, .ci/run of 24418ba (d7e266c's circuits, benches and logic, which took 4,262 s and 133.4 CPU-minutes pinned to two cores) took 9,214 s and 293.7 CPU-minutes the same way, with the walk at 26.2 to 29.1 CPU-seconds a conversion: past both limits with no change to what runs. Still not mended, for the same reason.
+**CI past a 2-core machine's 120 minutes.** .ci/run on a clean clone of c1d70a8 with two runs at a time took 7,851 s and 247.5 CPU-minutes (doc/design_review.rst, R7), against about 6,564 s for a run of 83ddf6a cut short. The same circuits cost about a sixth more CPU time on this day (the agreement walk 21.2 to 21.7 CPU-seconds a conversion against 18.2 to 19.0), and the two lanes leave no slack for it. Not mended: the cut has to come from fewer or cheaper whole-converter conversions and start-ups, since no solver setting helps (above). With every bisection at 200 ps and on a quieter day, .ci/run of d8fd911 with two runs at a time took 5,612 s and 177.8 CPU-minutes, inside both limits, but its walk cost 15.1 to 16.2 CPU-seconds a conversion, so on a day like that of c1d70a8 the same tree would come near 235 CPU-minutes (doc/design_review.rst, R7). On a slower day still, .ci/run of 24418ba (d7e266c's circuits, benches and logic, which took 4,262 s and 133.4 CPU-minutes pinned to two cores) took 9,214 s and 293.7 CPU-minutes the same way, with the walk at 26.2 to 29.1 CPU-seconds a conversion, and 053e407 right after it 7,776 s and 247.8 CPU-minutes at 20.0 to 23.2: past both limits with no change to what runs. Still not mended, for the same reason.
 
 **Bisections at a 50 ps step limit.** The offset bisections ran each 40 ns decision with a 50 ps step limit, about 800 time points a run, although a bisection reads only the latched output at its end. Run by hand on the decks of the CI run of e3190c2 at ss, beside up to five other runs: with 200 ps, fine_bank_offsets took 61 CPU-seconds against 119, with fine 0 and fine 8 one bisection step (62.5 uV) lower and fine 4 the same; the nominal comparator_offsets took 11 s against 22 with both trips the same; the 30 samples of comparator_offset took 8.4 s each against about 15 s, three of them one step off and the sigma 0.450 against 0.456 mV; the model's mismatch samples (seeds 1001 to 1004, 100 ps before) saved 4 to 24%, with one coarse offset one of its 0.125 mV steps off. Every bisection now runs at 200 ps (adc_model/blocks.py, and comparator_offset's bisection; its resolve run keeps 50 ps, since it reads an edge time). signoff sim at ss with the binary encoder: comparator_offset 0.4502 mV sigma in 318 CPU-seconds; the model 100% yield and 37.17 dB (37.15 before) in 536 CPU-seconds, against 10.7 and 10.9 CPU-minutes in two earlier runs (Model, below); model_agreement at tt 0.075 LSB with transition_error 1.18 mV (1.36 mV in CI, the same converter seen from a model level 62.5 uV away, inside the walk's 0.05 LSB grid; 13.5 CPU-seconds a conversion with four runs at a time). At ss that walk stopped on a stray code, 63 at 0.551231 V while walking T48 (Model, "A stray code from a late fine decision"): the model's levels had moved by a bisection step, and with them the walk's inputs. The step limit was kept once the Gray code had mended the stray code: signoff sim of model_agreement at ss with both ran 61 conversions with no stray read, model_agreement 0.125 LSB and transition_error 1.77 mV, both at T58, whose walked level lay about 0.36 mV higher than in CI (a walk resolves 0.47 mV, and its inputs, hence each conversion's previous sample, follow the model's levels). The inputs were not those of the run that read 63.
 
